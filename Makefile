@@ -1,0 +1,37 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build rtl tables test signoff check converter clean
+
+all: build
+
+build: rtl tables
+
+rtl: build/rtl/encoder.vvp
+
+build/rtl/encoder.vvp: rtl/encoder.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+tables: build/tables/.done
+
+build/tables/.done: scripts/sizing_tables.py
+	$(PYTHON) scripts/sizing_tables.py build/tables
+	touch $@
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: build test signoff
+
+# every configuration, whole; the last line of each run is its verdict
+signoff: build
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# the whole converter at typical: ramp codes, then SNDR and power
+converter: build
+	signoff sim signoff/hagstone_flash.toml converter_ramp --corner tt
+	signoff sim signoff/hagstone_flash.toml converter_sndr --corner tt
+
+clean:
+	rm -rf build

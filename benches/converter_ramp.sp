@@ -1,0 +1,78 @@
+whole converter on a slow ramp
+.include $ROOT/circuits/hf_comparator.spice
+.include $ROOT/circuits/hf_adc.spice
+
+.param tsample=5n
+.param tstart=25n
+.param nramp=158
+.param tramp={nramp*tsample}
+.param vspan=1.2
+
+* supplies and references
+vsup vdd 0 {vdd}
+vrefp refp 0 {vrefp}
+vrefn refn 0 {vrefn}
+
+* 200 MHz clock, sampled on its falling edges at 2.5 ns + k * 5 ns
+vclk clkin 0 pulse({vdd} 0 2.5n 50p 50p 2.45n {tsample})
+rclk clkin clk 50
+vrst rstin 0 pwl(0 0 10n 0 10.1n {vdd})
+rrst rstin rst_n 50
+
+* ramp over 1.2 Vpp differential, 50 ohm a side
+vinp inpsrc 0 pwl(0 {vcmi-vspan/4} {tstart} {vcmi-vspan/4} {tstart+tramp} {vcmi+vspan/4})
+vinn innsrc 0 pwl(0 {vcmi+vspan/4} {tstart} {vcmi+vspan/4} {tstart+tramp} {vcmi-vspan/4})
+rinp inpsrc inp 50
+rinn innsrc inn 50
+
+xadc inp inn refp refn clk rst_n d4 d3 d2 d1 d0 vdd 0 hf_adc
+
+.csparam tsample={tsample}
+.csparam tfirst={tstart+5n}
+.csparam tlast={tstart+tramp+20n}
+.csparam vhalf={vdd/2}
+.csparam samples_per_lsb={0.03125/(vspan/nramp)}
+.save v(d4) v(d3) v(d2) v(d1) v(d0) v(xadc.pl)
+.save v(xadc.t1) v(xadc.t2) v(xadc.t3) v(xadc.t4) v(xadc.t5) v(xadc.t6) v(xadc.t7) v(xadc.t8) v(xadc.t9) v(xadc.t10) v(xadc.t11) v(xadc.t12) v(xadc.t13) v(xadc.t14) v(xadc.t15) v(xadc.t16) v(xadc.t17) v(xadc.t18) v(xadc.t19) v(xadc.t20) v(xadc.t21) v(xadc.t22) v(xadc.t23) v(xadc.t24) v(xadc.t25) v(xadc.t26) v(xadc.t27) v(xadc.t28) v(xadc.t29) v(xadc.t30) v(xadc.t31)
+* Any XSPICE instance (here the encoder's bridges) makes ngspice take about twice the
+* time points through every edge, so these two long runs relax reltol to 2e-3,
+* about 1 mV on the held nodes against a 27 mV held LSB.
+.option reltol=2e-3
+.control
+tran 100p $&tlast
+echo "samples_per_lsb = $&samples_per_lsb"
+linearize v(d4) v(d3) v(d2) v(d1) v(d0) v(xadc.pl) v(xadc.t1) v(xadc.t2) v(xadc.t3) v(xadc.t4) v(xadc.t5) v(xadc.t6) v(xadc.t7) v(xadc.t8) v(xadc.t9) v(xadc.t10) v(xadc.t11) v(xadc.t12) v(xadc.t13) v(xadc.t14) v(xadc.t15) v(xadc.t16) v(xadc.t17) v(xadc.t18) v(xadc.t19) v(xadc.t20) v(xadc.t21) v(xadc.t22) v(xadc.t23) v(xadc.t24) v(xadc.t25) v(xadc.t26) v(xadc.t27) v(xadc.t28) v(xadc.t29) v(xadc.t30) v(xadc.t31)
+
+* ladder taps at each latch clock edge against their static values
+meas tran tpl when v(xadc.pl)=$&vhalf rise=2
+let held_lsb = 2*(v(xadc.t17)[0] - v(xadc.t16)[0])
+let tap_error = 0
+let edge = 0
+let edges = floor(($&tlast - tpl)/$&tsample)
+while edge < edges
+  let index = floor((tpl + edge*$&tsample)/100p + 0.5)
+  foreach tap 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+    let deviation = abs(v(xadc.t$tap)[index] - v(xadc.t$tap)[0])
+    if deviation gt tap_error
+      let tap_error = deviation
+    end
+  end
+  let edge = edge + 1
+end
+let tap_error_lsb = tap_error/held_lsb
+echo "tap_error_lsb = $&tap_error_lsb"
+
+* codes read at the CLK rise, midway between two updates of the output register
+let count = floor(($&tlast - $&tfirst)/$&tsample)
+let codes = vector(count)
+let k = 0
+while k < count
+  let index = floor(($&tfirst + k*$&tsample)/100p + 0.5)
+  let codes[k] = 16*(v(d4)[index] gt 0.9) + 8*(v(d3)[index] gt 0.9) + 4*(v(d2)[index] gt 0.9) + 2*(v(d1)[index] gt 0.9) + (v(d0)[index] gt 0.9)
+  let k = k + 1
+end
+setplot new
+let code = tran2.codes
+wrdata codes.txt code
+.endc
+.end

@@ -1,0 +1,142 @@
+Error budget
+============
+
+The converter is untrimmed, so every size in ``circuits/`` follows from the
+budget below. All voltages are differential. One LSB is 31.25 mV at the
+converter input. The T/H gain G (about 0.87) scales the held signal, so one LSB
+at the comparators (the held LSB) is G times 31.25 mV, about 27 mV. The ladder's
+inner segments are scaled by G and its two end segments take up the rest of the
+0.5 V, so every threshold lands on (k - 16) LSB referred to the input.
+
+Each line names the bench or estimate that checks it. A bench figure is written
+as ``bench.figure`` and is printed by ``signoff sim`` or ``signoff run``.
+Estimates are hand calculations and say so.
+
+Noise and quantization
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 18 20
+
+   * - Source
+     - Estimate
+     - Budget
+     - Checked by
+   * - Quantization
+     - LSB/sqrt(12) = 9.02 mV rms, ideal SNDR 31.9 dB at full scale and
+       31.4 dB at -0.5 dBFS
+     - reference
+     - ``converter_sndr.sndr_db`` against 27 dB
+   * - kT/C
+     - sqrt(2kT/C) = 0.10 mV rms for 1 pF on each side at 85 C
+     - 0.5 mV rms
+     - estimate (ngspice devices are silent in transient)
+   * - Follower noise
+     - 4kT(2/3)/gm over the output bandwidth, gm about 30 mS into 4 pF,
+       about 30 uV rms a side
+     - 1.5 mV rms with the next two lines
+     - estimate; no ``.noise`` bench yet
+   * - Preamp noise
+     - four input devices at 0.4 mS each, noise bandwidth 1/(4 tau) with
+       tau about 0.3 ns, about 0.3 mV rms input-referred
+     - as above
+     - estimate; no ``.noise`` bench yet
+   * - Latch noise
+     - about 1 mV rms at the StrongARM input, divided by the preamp gain
+       of 2.5, about 0.4 mV rms
+     - as above
+     - estimate; no ``.noise`` bench yet
+   * - Aperture jitter
+     - SNR = -20 log(2 pi fin sigma_t). At 95.3 MHz, 5 ps rms gives 50 dB.
+       The 52 ps of 1/(2 pi fin 2^5) bounds the slope error to half an LSB.
+     - internal clock path 1 ps rms, 5 ps rms in all
+     - estimate; the clock path's ``.noise`` run is not written yet
+
+The noise sources add to well under 1 mV rms against the 9 mV of quantization
+noise, so SNDR is set by quantization, the T/H's distortion and the
+comparators' static errors.
+
+Track-and-hold
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 18 20
+
+   * - Source
+     - Estimate or rule
+     - Budget
+     - Checked by
+   * - Bottom-plate charge injection
+     - The early switch (P1E) opens at the fixed potential VCMB, so its
+       charge is signal independent and cancels differentially. Its common
+       part lifts both held outputs, which unbalances the preamp pairs.
+     - signal-dependent part 0.05 LSB, common shift 20 mV
+     - ``track_hold_settling.held_cm_mv``, ``track_hold_sfdr.sfdr_db``
+   * - Input switch nonlinearity
+     - tracking error R_on(v) C dv/dt at 95.3 MHz, with bodies tied to the
+       input side to remove the body effect
+     - change of R_on times C_hold 35 ps over 0.65 to 1.15 V at ss
+     - ``switch_ron.ron_spread_ps``, ``track_hold_sfdr.sfdr_db``
+   * - Follower nonlinearity
+     - body tied to source, one long-L sink that stays saturated at the
+       0.17 V bottom of the test ramp
+     - 45 dB below the signal
+     - ``track_hold_sfdr.sfdr_db``
+   * - Settling
+     - follower current 2.5 mA at ss -40 C into 31 preamp gates and the
+       output wire, switch sequence inside the window
+     - 0.25 held LSB within 1.0 ns of the sampling edge
+     - ``track_hold_settling.settle_ns``
+   * - T/H gain
+     - C/(C+Cp) times the follower gain, about 0.87
+     - absorbed by the ladder's end segments; the rest is the full-scale
+       error
+     - ``track_hold_settling.th_gain``
+
+Comparators and ladder
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 18 20
+
+   * - Source
+     - Estimate or rule
+     - Budget
+     - Checked by
+   * - Comparator offset
+     - sqrt(2 sigma_pair^2 + sigma_load^2 + (sigma_latch/G)^2) =
+       sqrt(2 x 2.5^2 + 1.0^2 + (6/2.5)^2) = 4.4 mV, with 10.9 mV um for
+       each pfet_01v8_lvt input device of 40 um^2
+     - 4.5 mV design, 5 mV specified
+     - ``comparator_offset.offset_mv`` over 30 mismatch samples
+   * - Ladder mismatch
+     - 12 %/sqrt(W L) for each 22 um^2 segment is 2.5 % of 13.6 mV. The
+       ends are held by the references, so the worst threshold walks by
+       about 0.9 mV, 0.03 held LSB.
+     - 0.05 LSB rms
+     - estimate; the ladder carries mismatch in every sample run
+   * - Ladder kickback
+     - every hold moves about 30 fC into each tap; 400 ohm in all keeps
+       the ladder's slowest mode near 0.1 ns
+     - tap error at PL 0.1 LSB
+     - ``converter_ramp.tap_error_lsb``
+   * - Hold-phase timing
+     - T/H 1.0 ns, preamp released 0.9 ns after sampling, latches fire
+       2.5 ns after sampling, P2 falls only after the slowest decision
+     - at every corner
+     - ``clock_timing.pl_to_p2_ns`` against
+       ``comparator_decision.decision_ns``, ``clock_timing.track_ns``
+
+Static linearity
+----------------
+
+With 4.4 mV of offset against the 27 mV held LSB, the threshold sigma is
+0.16 LSB. Over 31 thresholds the 95th percentile of the peak DNL is about
+0.73 LSB, and of the peak INL, with the step fitted to minimize the peak INL,
+about 0.45 LSB. The limits are 0.9 and 0.7 LSB. They are checked by
+``model_linearity`` over 100 instances of the real-number model, which is not
+built yet (see ``signoff/pending``). The DNL and INL code is in
+``hagstone/linearity.py``.

@@ -1,0 +1,1 @@
+"""Measurement code of hagstone-flash: spectra, ramp codes and static linearity."""

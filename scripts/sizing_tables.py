@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+"""Sizing tables for hagstone-flash: gm/ID, current density, Cgg and intrinsic gain
+of the four core devices, and the delay of a loaded inverter, at tt, ss and ff.
+
+Runs ngspice in batch on the kit's combined models and writes CSV files under
+build/tables/ (or the folder given as the first argument).
+"""
+
+import os
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+
+CORNERS = {
+    "tt": {"fet": "tt", "rescap": "typical", "vdd": 1.80, "temp": 27},
+    "ss": {"fet": "ss", "rescap": "high", "vdd": 1.71, "temp": -40},
+    "ff": {"fet": "ff", "rescap": "low", "vdd": 1.89, "temp": 85},
+}
+
+DEVICES = {
+    "nfet_01v8": {"polarity": 1, "lengths": [0.15, 0.5, 1.0, 2.0]},
+    "nfet_01v8_lvt": {"polarity": 1, "lengths": [0.15, 0.5, 1.0, 2.0]},
+    "pfet_01v8": {"polarity": -1, "lengths": [0.15, 0.5, 1.0, 2.0]},
+    "pfet_01v8_lvt": {"polarity": -1, "lengths": [0.35, 0.5, 1.0, 2.0]},
+}
+
+WIDTH_UM = 10.0
+VGS_STEP = 0.025
+
+# inverter: nfet width, pfet width, load
+INVERTER_SIZES = [(1.0, 2.0), (2.0, 4.0), (4.0, 8.0)]
+INVERTER_LOADS_FF = [10, 50, 200]
+
+
+def header(corner):
+    c = CORNERS[corner]
+    rescap = f"res_{c['rescap']}__cap_{c['rescap']}"
+    res = {"typical": "nom", "high": "high", "low": "low"}[c["rescap"]]
+    files = [
+        f"continuous/parameters_fet_{c['fet']}.spice",
+        f"continuous/parameters_res_{res}.spice",
+        f"continuous/parameters_cap_{res}.spice",
+        "continuous/models_global.spice",
+        "continuous/models_fet.spice",
+        f"corners/{c['fet']}.spice",
+        f"rescap/{rescap}.spice",
+    ]
+    lines = [
+        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 "
+        "process_mc_factor=1 mismatch_factor=1"
+    ]
+    lines += [f".include {COMBINED / f}" for f in files]
+    lines.append(f".temp {c['temp']}")
+    return "\n".join(lines)
+
+
+def run_ngspice(deck, workdir):
+    path = Path(workdir) / "deck.sp"
+    path.write_text(deck)
+    result = subprocess.run(
+        ["ngspice", "-b", str(path)], cwd=workdir, capture_output=True, text=True
+    )
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    return result.stdout
+
+
+def device_table(device, corner, workdir):
+    c = CORNERS[corner]
+    sign = DEVICES[device]["polarity"]
+    vdd = c["vdd"]
+    model = f"sky130_fd_pr__{device}"
+    probe = f"@m.x1.m{model}"
+    rows = []
+    for length in DEVICES[device]["lengths"]:
+        area = WIDTH_UM * 0.29
+        perimeter = 2 * (WIDTH_UM + 0.29)
+        deck = f"""{device} {corner} l={length}
+{header(corner)}
+vd d 0 {sign * vdd / 2}
+vg g 0 0
+x1 d g 0 0 {model} w={WIDTH_UM} l={length} ad={area} as={area} pd={perimeter} ps={perimeter}
+.control
+set num_threads=1
+save {probe}[id] {probe}[gm] {probe}[gds] {probe}[cgg]
+dc vg 0 {sign * vdd} {sign * VGS_STEP}
+wrdata table.txt {probe}[id] {probe}[gm] {probe}[gds] {probe}[cgg]
+.endc
+.end
+"""
+        run_ngspice(deck, workdir)
+        for line in (Path(workdir) / "table.txt").read_text().split("\n"):
+            fields = line.split()
+            if len(fields) != 8:
+                continue
+            vgs = abs(float(fields[0]))
+            drain = abs(float(fields[1]))
+            gm = abs(float(fields[3]))
+            gds = abs(float(fields[5]))
+            cgg = abs(float(fields[7]))
+            if drain < 1e-12:
+                continue
+            rows.append(
+                (length, vgs, vdd / 2, drain / WIDTH_UM, gm / drain, cgg / WIDTH_UM,
+                 gm / gds if gds > 0 else float("inf"))
+            )
+    return rows
+
+
+def inverter_table(corner, workdir):
+    c = CORNERS[corner]
+    vdd = c["vdd"]
+    rows = []
+    for wn, wp in INVERTER_SIZES:
+        for load in INVERTER_LOADS_FF:
+            deck = f"""inverter {corner}
+{header(corner)}
+vdd vdd 0 {vdd}
+vin in 0 pulse(0 {vdd} 0.2n 50p 50p 1n 2n)
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29 * wp} as={0.29 * wp} pd={2 * (wp + 0.29)} ps={2 * (wp + 0.29)}
+xn out in 0 0 sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29 * wn} as={0.29 * wn} pd={2 * (wn + 0.29)} ps={2 * (wn + 0.29)}
+cload out 0 {load}f
+.control
+set num_threads=1
+tran 2p 2.2n
+meas tran tphl trig v(in) val={vdd / 2} rise=1 targ v(out) val={vdd / 2} fall=1
+meas tran tplh trig v(in) val={vdd / 2} fall=1 targ v(out) val={vdd / 2} rise=1
+echo "delays $&tphl $&tplh"
+.endc
+.end
+"""
+            out = run_ngspice(deck, workdir)
+            found = [line for line in out.split("\n") if line.startswith("delays ")]
+            if not found:
+                raise RuntimeError(f"inverter delay not measured at {corner}, wn={wn}, load={load}")
+            tphl, tplh = (float(x) for x in found[-1].split()[1:3])
+            rows.append((wn, wp, load, tphl * 1e12, tplh * 1e12))
+    return rows
+
+
+def write_csv(path, columns, rows):
+    with open(path, "w") as out:
+        out.write("# generated by scripts/sizing_tables.py; do not edit\n")
+        out.write(",".join(columns) + "\n")
+        for row in rows:
+            out.write(",".join(f"{x:.6g}" for x in row) + "\n")
+
+
+def main():
+    outdir = Path(sys.argv[1] if len(sys.argv) > 1 else "build/tables")
+    outdir.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory() as workdir:
+        for corner in CORNERS:
+            for device in DEVICES:
+                rows = device_table(device, corner, workdir)
+                if not rows:
+                    raise RuntimeError(f"no points for {device} at {corner}")
+                write_csv(
+                    outdir / f"{device}_{corner}.csv",
+                    ["l_um", "vgs_v", "vds_v", "id_per_um", "gm_id", "cgg_per_um", "gm_gds"],
+                    rows,
+                )
+            write_csv(
+                outdir / f"inverter_delay_{corner}.csv",
+                ["wn_um", "wp_um", "load_ff", "tphl_ps", "tplh_ps"],
+                inverter_table(corner, workdir),
+            )
+    print(f"tables written to {outdir}")
+
+
+if __name__ == "__main__":
+    main()
