@@ -1,4 +1,5 @@
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build rtl tables test signoff check converter clean
@@ -26,7 +27,7 @@ check: build test signoff
 
 # every configuration, whole; the last line of each run is its verdict
 signoff: build
-	set -e; for config in $(CONFIGS); do signoff run $$config; done
+	set -e; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config; done
 
 # the whole converter at typical: ramp codes, then SNDR and power
 converter: build
