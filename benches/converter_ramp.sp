@@ -3,7 +3,7 @@ whole converter on a slow ramp
 .include $ROOT/circuits/hf_adc.spice
 
 .param tsample=5n
-.param tstart=25n
+.param tstart=200n
 .param nramp=158
 .param tramp={nramp*tsample}
 .param vspan=1.2
@@ -19,7 +19,8 @@ rclk clkin clk 50
 vrst rstin 0 pwl(0 0 10n 0 10.1n {vdd})
 rrst rstin rst_n 50
 
-* ramp over 1.2 Vpp differential, 50 ohm a side
+* ramp over 1.2 Vpp differential, 50 ohm a side, after 200 ns for the CM loop,
+* which senses only in hold, to settle from the operating point
 vinp inpsrc 0 pwl(0 {vcmi-vspan/4} {tstart} {vcmi-vspan/4} {tstart+tramp} {vcmi+vspan/4})
 vinn innsrc 0 pwl(0 {vcmi+vspan/4} {tstart} {vcmi+vspan/4} {tstart+tramp} {vcmi-vspan/4})
 rinp inpsrc inp 50

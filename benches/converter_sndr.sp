@@ -5,7 +5,7 @@ whole converter, coherent sine near Nyquist
 .param tsample=5n
 .param fin=95.3125meg
 .param amplitude={0.5*pow(10, -0.5/20)}
-.param twarm=25n
+.param twarm=200n
 .param npoints=128
 .param latency=3
 
@@ -20,7 +20,8 @@ rclk clkin clk 50
 vrst rstin 0 pwl(0 0 10n 0 10.1n {vdd})
 rrst rstin rst_n 50
 
-* -0.5 dBFS at 95.3125 MHz (61 cycles in 128 samples), 50 ohm a side
+* -0.5 dBFS at 95.3125 MHz (61 cycles in 128 samples), 50 ohm a side; the record
+* starts after 200 ns, once the CM loop, which senses only in hold, has settled
 vinp inpsrc 0 sin({vcmi} {amplitude/2} {fin} 0 0 0)
 vinn innsrc 0 sin({vcmi} {-amplitude/2} {fin} 0 0 0)
 rinp inpsrc inp 50
