@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl tables test signoff check converter clean
+.PHONY: all build rtl tables test signoff check converter plots clean
 
 all: build
 
@@ -33,6 +33,10 @@ signoff: build
 converter: build
 	signoff sim signoff/hagstone_flash.toml converter_ramp --corner tt
 	signoff sim signoff/hagstone_flash.toml converter_sndr --corner tt
+
+# datasheet plots from the last signoff run (needs matplotlib)
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/hagstone_flash/spec
 
 clean:
 	rm -rf build

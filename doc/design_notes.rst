@@ -37,3 +37,83 @@ latches and the T/H switches move together, so the time points are set by the
 circuit and not by the print step. KLU cut the time by 1.6 times and is set for
 every run in the configuration. Gear integration with a looser truncation
 tolerance took 40 % more points and was dropped.
+
+Held common mode lifted by the early switch
+-------------------------------------------
+
+With single-ended 150 um early switches and a static track-phase loop, VCMB
+dipped 160 mV every cycle and the held outputs sat about 200 mV above their
+track level at tt. With the final switches and an ideal VCMB the held common
+mode still rose by 107 mV at tt and 210 mV at ff, because the switch's channel
+charge lifts both hold nodes as it opens, and a static replica never sees it.
+The early switch is now one pfet across the two hold nodes plus two small
+pfets to VCMB, and the loop senses the held outputs through a 10 kohm averager
+that is sampled only late in hold, while PR is low. The held common mode is
+within 11 mV of T16 at every corner (``track_hold_settling.held_cm_mv``).
+
+Common-mode loop stuck at ss
+----------------------------
+
+The first loop used pfet_01v8 level shifters and mirror devices, which have
+about 1 V of threshold at ss -40 C. VCMB stuck at 0.87 V, the outputs sat near
+0.1 V and the T/H gain fell to 0.5. The shifters, mirror and pair are lvt
+devices now, with L = 2 um on the mirror and 1 um on the pair, because 0.3 to
+0.5 V of drain mismatch in a short mirror left 10 mV of static error.
+
+T/H gain
+--------
+
+A 160/0.15 follower had gm/gds of about 14 and the T/H gain came out at 0.80.
+The follower is 160/0.25 and the early switch's junction on the hold node was
+halved, which gives 0.85 at tt and 0.87 at ss. At ff the gain is still 0.82,
+which is listed as open. A charge-balanced input nfet (96/0.6) swung the hold
+common-mode jump from +84 to -193 mV at ss and was dropped.
+
+Preamp loads starved at ss
+--------------------------
+
+The first preamp mirrored its sinks from a 4 um pfet into 16 um ones. The
+4 um device carries about 13 % less current per um, so at ss the sinks took
+the whole branch current and the gain swung from 8.5 (ss) to 1.5 (ff). Every
+ratio in the preamp is now built from equal units. With plain diodes the DC
+gain was only 1.85, because the input pairs' output conductance adds to the
+load, so a cross-coupled lvt pair at 0.3 of the diodes' gm and 50 uA tails
+were added. A 4/2.5 cross-coupled pair added 51 fF a node and was cut to
+2/1.25.
+
+Preamp time constant
+--------------------
+
+The fixed 40 um^2 input devices put about 170 fF on each preamp output
+against 0.33 to 0.42 mS of input gm, so the output time constant is 1.0 to
+1.7 ns against the 0.3 ns target. A gain of 2.5 at 0.3 ns would need about
+four times the tail current. The preamp is released about 1 ns after sampling
+and still reaches a gain of 2.0 to 2.4 at PL, so decisions and offset hold.
+The row stays open.
+
+Offset bisection not at steady state
+------------------------------------
+
+With two cycles per bisection step from the operating point, one sample read
+5.64 mV by bisection and 4.41 mV by a one-transient staircase, which the
+``offset_method`` bench caught. Holding the previous decision at 0 or at 1
+moved the result by only 0.16 mV, so it is not decision memory. Ten cycles per
+step bring the gap to 0.11 to 0.16 mV. The slow node behind it has not been
+found; it appears only with mismatch.
+
+Converter start-up in the benches
+---------------------------------
+
+The first typical ramp gave all 32 codes but 7 backsteps, every one in the
+first 20 samples. The CM loop senses only in hold, so its sense node floats in
+the operating point, and the loop (5 MHz unity-gain frequency) takes about
+100 ns to settle. The converter benches now hold the input for 200 ns before
+the ramp or the recorded sine starts.
+
+Ladder tap error at ff
+----------------------
+
+The worst ladder tap error at the latch clock edge is 0.040 held LSB at tt and
+0.011 at ss, but 0.143 at ff against 0.1 (``converter_ramp.tap_error_lsb``).
+The figure takes every edge from the second on, including the 200 ns start-up,
+and the edge behind the ff value has not been located yet. The row is open.
