@@ -31,8 +31,7 @@ signoff: build
 
 # the whole converter at typical: ramp codes, then SNDR and power
 converter: build
-	signoff sim signoff/hagstone_flash.toml converter_ramp --corner tt
-	signoff sim signoff/hagstone_flash.toml converter_sndr --corner tt
+	signoff sim -j 2 signoff/hagstone_flash.toml converter_ramp converter_sndr --corner tt
 
 # datasheet plots from the last signoff run (needs matplotlib)
 plots:
