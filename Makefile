@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl tables test signoff check converter plots clean
+.PHONY: all build rtl tables test signoff check converter crossings plots clean
 
 all: build
 
@@ -25,13 +25,36 @@ test:
 
 check: build test signoff
 
-# every configuration, whole; the last line of each run is its verdict
+# every configuration, whole and side by side, the slice with a quarter of the cores;
+# the last line of each run is its verdict
+SLICE_JOBS := $(shell n=$$(( $(JOBS) / 4 )); [ $$n -ge 1 ] || n=1; echo $$n)
+MAIN_JOBS := $(shell n=$$(( $(JOBS) - $(SLICE_JOBS) )); [ $$n -ge 1 ] || n=1; echo $$n)
+
 signoff: build
-	set -e; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config; done
+	mkdir -p build
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    jobs=$(MAIN_JOBS); [ $$name = hf_slice4 ] && jobs=$(SLICE_JOBS); \
+	    signoff run -j $$jobs $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+	    wait $${entry%%:*} || status=1; \
+	    echo "==== signoff run signoff/$${entry#*:}.toml"; cat build/signoff-$${entry#*:}.log; \
+	done; \
+	exit $$status
 
 # the whole converter at typical: ramp codes, then SNDR and power
 converter: build
 	signoff sim -j 2 signoff/hagstone_flash.toml converter_ramp converter_sndr --corner tt
+
+# each block's shortest bench at the corners that the ranges allow beyond the sign-off's
+# three; its figures are copied into doc/crossings.rst
+CROSSING_BENCHES := bias_startup clock_timing cm_servo_loop switch_ron track_hold_settling comparator_decision
+CROSSING_CORNERS := ss_hot,ff_hot_low_supply,ff_cold,ss_low_passives,ff_high_passives
+
+crossings: build
+	signoff sim -j $(JOBS) --out build/crossings signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)
 
 # datasheet plots from the last signoff run (needs matplotlib)
 plots:

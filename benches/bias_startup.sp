@@ -1,17 +1,63 @@
-bias start-up from a 1 us supply ramp
+bias start-up from a 1 us supply ramp, loaded by the T/H, its common-mode loop and 31 preamps
+
 vsup vdd 0 pwl(0 0 1u {vdd} 10u {vdd})
+vrp vrefp 0 {vrefp}
+vrn vrefn 0 {vrefn}
+
+* input at its common mode, 50 ohm a side
+vcm cm 0 {vcmi}
+rsp cm vinp 50
+rsn cm vinn 50
+
+* phases held in track, preamps shorted, so only the bias moves
+vp1 p1 vdd 0
+vp1b p1b 0 0
+vp1e p1eb 0 0
+vp2 p2 0 0
+vp2b p2b vdd 0
+vpr pr vdd 0
+
 xbias vbn vbp vbpc vdd 0 hf_bias
+xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 hf_ladder
+vth vdd vdd_th 0
+xth vinp vinn outp outn p1 p1b p1eb p2 p2b vcmb vbn vdd_th 0 hf_track_hold
+xcm vcmb t16 outp outn pr vbn vbp vdd 0 hf_cm_loop
 
-* loads: two follower sinks, 62 preamp tails with cascodes
-xsink1 sink1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 m=16 ad=29 as=29 pd=200.6 ps=200.6
-xsink2 sink2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.5 m=16 ad=29 as=29 pd=200.6 ps=200.6
-vs1 vdd sink1 0
-vs2 vdd sink2 0
-xtail tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 m=62 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcasc taild vbpc tailc vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 m=62 ad=4.64 as=4.64 pd=32.58 ps=32.58
-vtail taild 0 0.9
+* preamp loads on their own supply branch
+vpre vdd vdd_pre 0
+xpre1 outn outp t1 t31 pa1 pb1 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre2 outn outp t2 t30 pa2 pb2 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre3 outn outp t3 t29 pa3 pb3 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre4 outn outp t4 t28 pa4 pb4 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre5 outn outp t5 t27 pa5 pb5 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre6 outn outp t6 t26 pa6 pb6 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre7 outn outp t7 t25 pa7 pb7 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre8 outn outp t8 t24 pa8 pb8 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre9 outn outp t9 t23 pa9 pb9 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre10 outn outp t10 t22 pa10 pb10 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre11 outn outp t11 t21 pa11 pb11 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre12 outn outp t12 t20 pa12 pb12 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre13 outn outp t13 t19 pa13 pb13 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre14 outn outp t14 t18 pa14 pb14 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre15 outn outp t15 t17 pa15 pb15 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre16 outn outp t16 t16 pa16 pb16 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre17 outn outp t17 t15 pa17 pb17 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre18 outn outp t18 t14 pa18 pb18 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre19 outn outp t19 t13 pa19 pb19 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre20 outn outp t20 t12 pa20 pb20 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre21 outn outp t21 t11 pa21 pb21 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre22 outn outp t22 t10 pa22 pb22 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre23 outn outp t23 t9 pa23 pb23 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre24 outn outp t24 t8 pa24 pb24 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre25 outn outp t25 t7 pa25 pb25 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre26 outn outp t26 t6 pa26 pb26 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre27 outn outp t27 t5 pa27 pb27 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre28 outn outp t28 t4 pa28 pb28 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre29 outn outp t29 t3 pa29 pb29 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre30 outn outp t30 t2 pa30 pb30 pr vbp vbpc vdd_pre 0 hf_preamp
+xpre31 outn outp t31 t1 pa31 pb31 pr vbp vbpc vdd_pre 0 hf_preamp
 
-.save v(vbn) v(vbp) v(vbpc) v(vdd) i(vs1) i(vtail) @m.xbias.xst.msky130_fd_pr__nfet_01v8[id] @m.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
+.save v(vbn) v(vbp) v(vbpc) i(vth) i(vpre) @m.xbias.xst.msky130_fd_pr__nfet_01v8[id] @m.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 .control
 tran 2n 4u
 let iref = @m.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
@@ -24,15 +70,14 @@ if startup_us < 0
 end
 let istart = @m.xbias.xst.msky130_fd_pr__nfet_01v8[id]
 let startup_off_na = abs(istart[length(istart)-1])*1e9
-let isink = i(vs1)
-let sink_ma = isink[length(isink)-1]*1e3
-let itail = i(vtail)
-let tail_ua = itail[length(itail)-1]*1e6/62
+let ith = i(vth)
+let follower_ma = ith[length(ith)-1]*1e3/2
+let ipre = i(vpre)
+let preamp_ua = ipre[length(ipre)-1]*1e6/31
 echo "iref_ua = $&iref_ua"
 echo "startup_us = $&startup_us"
 echo "startup_off_na = $&startup_off_na"
-echo "sink_ma = $&sink_ma"
-echo "tail_ua = $&tail_ua"
-print vbn[length(vbn)-1] vbp[length(vbp)-1] vbpc[length(vbpc)-1]
+echo "follower_ma = $&follower_ma"
+echo "preamp_ua = $&preamp_ua"
 .endc
 .end

@@ -3,10 +3,10 @@ whole converter on a slow ramp
 .include $ROOT/circuits/hf_adc.spice
 
 .param tsample=5n
-.param tstart=200n
-.param nramp=158
+.param tstart=500n
+.param nramp=142
 .param tramp={nramp*tsample}
-.param vspan=1.2
+.param vspan=1.1
 
 * supplies and references
 vsup vdd 0 {vdd}
@@ -19,8 +19,8 @@ rclk clkin clk 50
 vrst rstin 0 pwl(0 0 10n 0 10.1n {vdd})
 rrst rstin rst_n 50
 
-* ramp over 1.2 Vpp differential, 50 ohm a side, after 200 ns for the CM loop,
-* which senses only in hold, to settle from the operating point
+* ramp over 1.1 Vpp differential, 50 ohm a side, after the converter's start-up time
+* (row converter_startup_time) with margin
 vinp inpsrc 0 pwl(0 {vcmi-vspan/4} {tstart} {vcmi-vspan/4} {tstart+tramp} {vcmi+vspan/4})
 vinn innsrc 0 pwl(0 {vcmi+vspan/4} {tstart} {vcmi+vspan/4} {tstart+tramp} {vcmi-vspan/4})
 rinp inpsrc inp 50
@@ -35,11 +35,13 @@ xadc inp inn refp refn clk rst_n d4 d3 d2 d1 d0 vdd 0 hf_adc
 .csparam samples_per_lsb={0.03125/(vspan/nramp)}
 .save v(d4) v(d3) v(d2) v(d1) v(d0) v(xadc.pl)
 .save v(xadc.t1) v(xadc.t2) v(xadc.t3) v(xadc.t4) v(xadc.t5) v(xadc.t6) v(xadc.t7) v(xadc.t8) v(xadc.t9) v(xadc.t10) v(xadc.t11) v(xadc.t12) v(xadc.t13) v(xadc.t14) v(xadc.t15) v(xadc.t16) v(xadc.t17) v(xadc.t18) v(xadc.t19) v(xadc.t20) v(xadc.t21) v(xadc.t22) v(xadc.t23) v(xadc.t24) v(xadc.t25) v(xadc.t26) v(xadc.t27) v(xadc.t28) v(xadc.t29) v(xadc.t30) v(xadc.t31)
-* Any XSPICE instance (here the encoder's bridges) makes ngspice take about twice the
-* time points through every edge, so these two long runs relax reltol to 2e-3,
-* about 1 mV on the held nodes against a 27 mV held LSB.
+* ngspice drops trtol to 1 for the whole circuit once an XSPICE device is present. The
+* encoder's bridges and d_cosim hold no analog charge, so xtrtol=7 restores the default
+* (2.2 times less CPU at ss, held values within 0.4 mV and codes unchanged). reltol 2e-3
+* is about 1 mV on the held nodes against a 27 mV held LSB.
 .option reltol=2e-3
 .control
+set xtrtol=7
 tran 100p $&tlast
 echo "samples_per_lsb = $&samples_per_lsb"
 linearize v(d4) v(d3) v(d2) v(d1) v(d0) v(xadc.pl) v(xadc.t1) v(xadc.t2) v(xadc.t3) v(xadc.t4) v(xadc.t5) v(xadc.t6) v(xadc.t7) v(xadc.t8) v(xadc.t9) v(xadc.t10) v(xadc.t11) v(xadc.t12) v(xadc.t13) v(xadc.t14) v(xadc.t15) v(xadc.t16) v(xadc.t17) v(xadc.t18) v(xadc.t19) v(xadc.t20) v(xadc.t21) v(xadc.t22) v(xadc.t23) v(xadc.t24) v(xadc.t25) v(xadc.t26) v(xadc.t27) v(xadc.t28) v(xadc.t29) v(xadc.t30) v(xadc.t31)

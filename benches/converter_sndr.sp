@@ -5,7 +5,7 @@ whole converter, coherent sine near Nyquist
 .param tsample=5n
 .param fin=95.3125meg
 .param amplitude={0.5*pow(10, -0.5/20)}
-.param twarm=200n
+.param twarm=500n
 .param npoints=128
 .param latency=3
 
@@ -21,7 +21,7 @@ vrst rstin 0 pwl(0 0 10n 0 10.1n {vdd})
 rrst rstin rst_n 50
 
 * -0.5 dBFS at 95.3125 MHz (61 cycles in 128 samples), 50 ohm a side; the record
-* starts after 200 ns, once the CM loop, which senses only in hold, has settled
+* starts after the converter's start-up time (row converter_startup_time) with margin
 vinp inpsrc 0 sin({vcmi} {amplitude/2} {fin} 0 0 0)
 vinn innsrc 0 sin({vcmi} {-amplitude/2} {fin} 0 0 0)
 rinp inpsrc inp 50
@@ -38,11 +38,13 @@ xadc inp inn refp refn clk rst_n d4 d3 d2 d1 d0 vdd 0 hf_adc
 .csparam vtop={vrefp}
 .csparam vbottom={vrefn}
 .save v(d4) v(d3) v(d2) v(d1) v(d0) i(vsup) i(vrefp) i(vrefn)
-* Any XSPICE instance (here the encoder's bridges) makes ngspice take about twice the
-* time points through every edge, so these two long runs relax reltol to 2e-3,
-* about 1 mV on the held nodes against a 27 mV held LSB.
+* ngspice drops trtol to 1 for the whole circuit once an XSPICE device is present. The
+* encoder's bridges and d_cosim hold no analog charge, so xtrtol=7 restores the default
+* (2.2 times less CPU at ss, held values within 0.4 mV and codes unchanged). reltol 2e-3
+* is about 1 mV on the held nodes against a 27 mV held LSB.
 .option reltol=2e-3
 .control
+set xtrtol=7
 tran 100p $&tlast
 
 * supply plus the power into the ladder, over the recorded cycles

@@ -17,14 +17,14 @@ xshift_s vss sense shift_s shift_s sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 
 xshift_src_t shift_t vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xshift_t vss vtarget shift_t shift_t sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* error amplifier, 20 uA tail
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* error amplifier, 18 uA tail
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xin_s vcmb shift_s tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt keeps the tail above 0.25 V at ff
 xin_t mirror shift_t tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt so vcmb can reach 1.4 V at ss, long L for the 0.3 V of drain mismatch
 xload_o vcmb mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * dominant pole
-xcload vcmb vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, unity gain near 5 MHz (cm_servo_loop)
+xcload vcmb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, unity gain near 8 MHz (cm_servo_loop)
 cwire vcmb vss 100f  $ wire estimate
 .ends

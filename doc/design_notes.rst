@@ -117,3 +117,36 @@ The worst ladder tap error at the latch clock edge is 0.040 held LSB at tt and
 0.011 at ss, but 0.143 at ff against 0.1 (``converter_ramp.tap_error_lsb``).
 The figure takes every edge from the second on, including the 200 ns start-up,
 and the edge behind the ff value has not been located yet. The row is open.
+
+Bias current over mismatch
+--------------------------
+
+Over eight mismatch draws at tt the first bias reference ran from 8.8 to
+13.4 uA, about 13 % sigma, and the follower sinks followed it. The beta
+multiplier's devices were 2 um^2 each against about 57 mV across its resistor,
+and its current moves by twice the loop's offset over that voltage. The core
+now runs in moderate inversion with about 90 mV across a 646 um^2 resistor,
+18 and 72 um^2 nfets (L = 3 um) and 60 um^2 pfets (L = 5 um). The loads are
+no longer mirrored from the core's own devices, because those are long and a
+4 um unit at L = 0.5 um carries a different current per um. Two output
+references made of the loads' own units (four 4/0.5 pfets for the tails and
+sixteen 4/0.5 nfets for the sinks) keep every ratio of the first cut. Over 30
+samples at tt the reference sigma is 2.1 % of 11.3 uA (``bias_startup``,
+schematic). The price is a wider spread over corners (7.6 uA at ss and
+16.1 uA at ff, against 8.4 and 14.8 uA before), because the core sits closer
+to strong inversion, where the current goes as 1/(mu R^2).
+
+Bias and loop start-up
+----------------------
+
+With the first matched core (120 um^2 pfets, four output copies on the core's
+gate node) the converter's start-up bench had not settled after 500 ns at tt.
+The beta multiplier settles through its own positive feedback, about three
+times slower than its gate node alone, and that node carried 6 pF. The cascode
+line started at VDD through its decoupling and was discharged by one 11 uA
+unit, and the sink line's 11 pF of follower gates was charged by 45 uA. Only
+the two core pfets load the core node now, the sink reference takes 180 uA,
+the cascode line's decoupling goes to VSS so its diode charges it, and the
+start-up device also pulls the tail line down. The common-mode loop's
+capacitor is 1 pF in place of 2 pF, which doubles its slew rate and leaves a
+phase margin of 77 degrees (``cm_servo_loop``, tt).
