@@ -2,8 +2,11 @@
 
 * end segments take what the 30 inner ones leave of the 0.5 V, so the
 * thresholds land on (k-16) LSB at the converter input for a T/H gain of 0.85 (track_hold_settling.th_gain, tt)
-xend0 vrefn t1 sky130_fd_pr__res_generic_po w=10 l=8.38  $ 40.6 ohm, 51 mV at 1.25 mA
-xseg1 t1 t2 sky130_fd_pr__res_generic_po w=10 l=2.19  $ 10.6 ohm, 15.625 mV x 0.85; 22 um^2 for 0.05 LSB matching
+* the kit's model has no contact resistance, so the string is drawn as one strip (layout/hf_slice4.py):
+* the taps are side tabs that carry no ladder current, an inner segment is its body plus the unmarked
+* poly under one tab, and each end enters through a four-row licon head of about 2.3 ohm taken from its end segment
+xend0 vrefn t1 sky130_fd_pr__res_generic_po w=10 l=8.38  $ 40.4 ohm, 51 mV at 1.25 mA; drawn as the head plus 7.9 um of poly
+xseg1 t1 t2 sky130_fd_pr__res_generic_po w=10 l=2.19  $ 10.6 ohm, 15.625 mV x 0.85; 22 um^2 for 0.05 LSB matching, tap region included
 xseg2 t2 t3 sky130_fd_pr__res_generic_po w=10 l=2.19
 xseg3 t3 t4 sky130_fd_pr__res_generic_po w=10 l=2.19
 xseg4 t4 t5 sky130_fd_pr__res_generic_po w=10 l=2.19
