@@ -1,0 +1,31 @@
+.subckt hf_slice4 inp inn tap0 tap1 tap2 tap3 tap4 refn1 refn2 refn3 refn4 pr pl plb q1 q2 q3 q4 qb1 qb2 qb3 qb4 vbp vbpc vdd vss
+
+* ladder segments t14 to t18, under comparators 15 to 18
+xseg1 tap0 tap1 sky130_fd_pr__res_generic_po w=10 l=2.19  $ as hf_ladder's inner segments
+xseg2 tap1 tap2 sky130_fd_pr__res_generic_po w=10 l=2.19
+xseg3 tap2 tap3 sky130_fd_pr__res_generic_po w=10 l=2.19
+xseg4 tap3 tap4 sky130_fd_pr__res_generic_po w=10 l=2.19
+xseg_dummy_lo tap0 tap0 sky130_fd_pr__res_generic_po w=10 l=2.19
+xseg_dummy_hi tap4 tap4 sky130_fd_pr__res_generic_po w=10 l=2.19
+
+* comparator 15
+xpreamp1 inp inn tap1 refn1 pre_p1 pre_n1 pr vbp vbpc vdd vss hf_preamp
+xlatch1 pre_p1 pre_n1 pl plb dec_p1 dec_n1 vdd vss hf_latch
+xsr1 dec_p1 dec_n1 q1 qb1 vdd vss hf_sr_latch
+
+* comparator 16
+xpreamp2 inp inn tap2 refn2 pre_p2 pre_n2 pr vbp vbpc vdd vss hf_preamp
+xlatch2 pre_p2 pre_n2 pl plb dec_p2 dec_n2 vdd vss hf_latch
+xsr2 dec_p2 dec_n2 q2 qb2 vdd vss hf_sr_latch
+
+* comparator 17
+xpreamp3 inp inn tap3 refn3 pre_p3 pre_n3 pr vbp vbpc vdd vss hf_preamp
+xlatch3 pre_p3 pre_n3 pl plb dec_p3 dec_n3 vdd vss hf_latch
+xsr3 dec_p3 dec_n3 q3 qb3 vdd vss hf_sr_latch
+
+* comparator 18
+xpreamp4 inp inn tap4 refn4 pre_p4 pre_n4 pr vbp vbpc vdd vss hf_preamp
+xlatch4 pre_p4 pre_n4 pl plb dec_p4 dec_n4 vdd vss hf_latch
+xsr4 dec_p4 dec_n4 q4 qb4 vdd vss hf_sr_latch
+
+.ends
