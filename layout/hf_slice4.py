@@ -19,6 +19,23 @@ LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 GRID = 0.005
 
+# device sizes: total width, length and fingers; keep these in step with the comparator's circuits
+PAIR = (80, 0.5, 10)          # hf_preamp input devices, drawn as two halves of five fingers
+TAIL = (20, 0.5, 5)           # hf_preamp tail source and cascode, m=5 of 4 um
+REFERENCE_P = (4, 0.5, 1)     # hf_preamp sink reference source and cascode
+REFERENCE_N = (8, 2, 2)       # hf_preamp reference diode
+SINK = (8, 2, 2)              # hf_preamp sinks, four a side
+LOAD = (4, 1, 1)              # hf_preamp diode loads, lvt
+CROSS = (2, 1.25, 1)          # hf_preamp cross-coupled pair, lvt
+SHORT = (2, 0.15, 1)          # hf_preamp output short
+LATCH_TAIL = (8, 0.15, 2)
+LATCH_INPUT = (16, 0.5, 4)    # lvt
+LATCH_CROSS_P = (4, 0.15, 1)
+LATCH_CROSS_N = (2, 0.15, 1)
+LATCH_RESET = (1, 0.15, 1)
+SR_P = (2, 0.15, 1)
+SR_N = (1, 0.15, 1)
+
 # ladder strip
 STRIP_WIDTH = 10.0        # schematic w of every segment
 TAP_LENGTH = 0.4          # unmarked poly under each side tab
@@ -117,3 +134,389 @@ def strip_geometry(squares, rows=HEAD_ROWS, origin=(0.0, 0.0)):
         rects.append(("npc", tap - CONTACT / 2 - 0.1, top - POLY_ENCLOSURE - CONTACT - 0.1, tap + CONTACT / 2 + 0.1, top - POLY_ENCLOSURE + 0.1))
     rects = [(layer, snap(a), snap(b), snap(c), snap(d)) for layer, a, b, c, d in rects]
     return rects, taps
+
+
+# device rows
+SOURCE_DRAIN = 0.29       # one contact and its gate spacing on either side
+COLUMN_PITCH = 0.5        # vertical met2 stubs
+SLOT_GAP = 0.5
+VT_GAP = 0.8              # between lvt and standard devices
+TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.3
+STRAP = 0.32
+SOURCE_STRAP = 0.35       # strap centres beyond the diffusion
+DRAIN_STRAP = -0.35
+GATE_STRAP = -0.95
+DEVICE_BELOW = 1.14       # gate pad side
+DEVICE_ABOVE = 0.51       # source strap side
+
+
+def contact_centres(start, stop, margin=0.06):
+    count = max(1, int((stop - start - 2 * margin + CONTACT_PITCH - CONTACT) / CONTACT_PITCH))
+    span = count * CONTACT_PITCH - (CONTACT_PITCH - CONTACT)
+    first = (start + stop) / 2 - span / 2 + CONTACT / 2
+    return [snap(first + index * CONTACT_PITCH) for index in range(count)]
+
+
+def square(layer, x, y, half):
+    return (layer, x - half, y - half, x + half, y + half)
+
+
+def transistor(width, length, fingers, slot):
+    """one multi-finger device with its diffusion on [0, wf]: source strap above, drain strap and gate pad below"""
+    finger = width / fingers
+    diffusion = fingers * length + (fingers + 1) * SOURCE_DRAIN
+    columns = [SOURCE_DRAIN / 2 + index * (length + SOURCE_DRAIN) for index in range(fingers + 1)]
+    rows = contact_centres(0, finger)
+    source_y = finger + SOURCE_STRAP
+    shapes = [("diff", 0, 0, diffusion, finger)]
+
+    # source and drain columns
+    for index, x in enumerate(columns):
+        shapes += [square("licon", x, y, CONTACT / 2) for y in rows]
+        if index % 2 == 0:
+            shapes.append(("li", x - 0.085, rows[0] - 0.165, x + 0.085, source_y + 0.085))
+            shapes.append(square("mcon", x, source_y, 0.085))
+        else:
+            shapes.append(("li", x - 0.085, DRAIN_STRAP - 0.085, x + 0.085, rows[-1] + 0.165))
+            shapes.append(square("mcon", x, DRAIN_STRAP, 0.085))
+
+    # gates and their strap
+    for index in range(fingers):
+        left = SOURCE_DRAIN + index * (length + SOURCE_DRAIN)
+        shapes.append(("poly", left, GATE_STRAP + 0.165, left + length, finger + 0.13))
+    shapes.append(("poly", 0.01, GATE_STRAP - 0.165, diffusion - 0.01, GATE_STRAP + 0.165))
+    shapes += [square("licon", x, GATE_STRAP, CONTACT / 2) for x in columns]
+    shapes.append(("npc", columns[0] - 0.185, GATE_STRAP - 0.185, columns[-1] + 0.185, GATE_STRAP + 0.185))
+    shapes.append(("li", columns[0] - 0.165, GATE_STRAP - 0.085, columns[-1] + 0.165, GATE_STRAP + 0.085))
+    shapes += [square("mcon", x, GATE_STRAP, 0.085) for x in columns]
+
+    # straps across the slot
+    for y in (source_y, DRAIN_STRAP, GATE_STRAP):
+        shapes.append(("met1", 0, y - STRAP / 2, slot, y + STRAP / 2))
+    return shapes, diffusion, finger, {"s": source_y, "d": DRAIN_STRAP, "g": GATE_STRAP}
+
+
+class Drawing:
+    def __init__(self):
+        self.shapes = []
+        self.labels = []
+        self.columns = []
+
+    def add(self, layer, x1, y1, x2, y2):
+        self.shapes.append((layer, snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def free_column(self, start):
+        x = snap(start)
+        while any(abs(x - used) < COLUMN_PITCH - 1e-6 for used in self.columns):
+            x = snap(x + 0.05)
+        self.columns.append(x)
+        return x
+
+    def via(self, x, y):
+        self.add("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    def stub(self, x, y_from, y_to):
+        """met2 from a strap to a track, a via at each end"""
+        self.add("met2", x - 0.13, min(y_from, y_to) - 0.16, x + 0.13, max(y_from, y_to) + 0.16)
+        self.via(x, y_from)
+        self.via(x, y_to)
+
+    def label(self, text, x, y, layer="met1"):
+        self.labels.append((text, snap(x), snap(y), layer))
+
+
+def place_row(drawing, devices, x, row_y, flip, rail_y):
+    """devices left to right; returns their terminals as (net, column x, strap y) and the row's end"""
+    terminals = []
+    previous_vt = None
+    kind = "n" if flip else "p"
+    rail_net = "vss" if flip else "vdd"
+    for name, size, lvt, drain, gate, source in devices:
+        if previous_vt is not None:
+            x += VT_GAP if lvt != previous_vt else SLOT_GAP
+        previous_vt = lvt
+        x = snap(x)
+        width, length, fingers = size
+        diffusion = fingers * length + (fingers + 1) * SOURCE_DRAIN
+        wanted = [(net, key) for net, key in ((source, "s"), (drain, "d"), (gate, "g"))
+                  if not (key == "s" and net == rail_net)]
+        columns = []
+        start = x + 0.2
+        for net, key in wanted:
+            column = drawing.free_column(start)
+            columns.append((net, key, column))
+            start = column + COLUMN_PITCH
+        slot = max(diffusion, max((c[2] for c in columns), default=x) - x + 0.2)
+        shapes, diffusion, finger, straps = transistor(width, length, fingers, slot)
+
+        def flip_y(y):
+            return row_y - y if flip else row_y + y
+
+        for layer, x1, y1, x2, y2 in shapes:
+            drawing.add(layer, x + x1, flip_y(y1), x + x2, flip_y(y2))
+        drawing.add("nsdm" if flip else "psdm", x - 0.125, flip_y(-0.125), x + diffusion + 0.125, flip_y(finger + 0.125))
+        if lvt:
+            drawing.add("lvtn", x - 0.18, flip_y(-0.18), x + diffusion + 0.18, flip_y(finger + 0.18))
+        if source == rail_net:
+            drawing.add("met1", x, flip_y(straps["s"]), x + 0.4, rail_y)
+        for net, key, column in columns:
+            terminals.append((net, column, flip_y(straps[key])))
+        x += slot
+    return terminals, x
+
+
+def tie_row(drawing, kind, x1, x2, y):
+    """tap stripe under a met1 rail centred on y"""
+    implant = "nsdm" if kind == "n" else "psdm"
+    drawing.add("tap", x1, y - 0.25, x2, y + 0.25)
+    drawing.add(implant, x1 - 0.125, y - 0.375, x2 + 0.125, y + 0.375)
+    drawing.add("li", x1 + 0.04, y - 0.165, x2 - 0.04, y + 0.165)
+    x = x1 + 0.3
+    while x < x2 - 0.3:
+        drawing.add(*square("licon", x, y, CONTACT / 2))
+        drawing.add(*square("mcon", x, y, 0.085))
+        x += 0.5
+    drawing.add("met1", x1, y - 0.5, x2, y + 0.5)
+
+
+def comparator(index):
+    """the two device rows of one comparator, nets local to it suffixed"""
+    half = (PAIR[0] / 2, PAIR[1], PAIR[2] // 2)
+    dummy = (PAIR[0] / PAIR[2], PAIR[1], 1)
+    pair = {"a1": ("pre_n", "inp", "tail_a"), "a2": ("pre_p", "refp", "tail_a"),
+            "b1": ("pre_n", "refn", "tail_b"), "b2": ("pre_p", "inn", "tail_b")}
+    upper = [
+        ("tail_a_src", TAIL, False, "tail_a_c", "vbp", "vdd"),
+        ("tail_a_cas", TAIL, False, "tail_a", "vbpc", "tail_a_c"),
+        ("tail_b_src", TAIL, False, "tail_b_c", "vbp", "vdd"),
+        ("tail_b_cas", TAIL, False, "tail_b", "vbpc", "tail_b_c"),
+        ("pair_dummy", dummy, True, "vdd", "vdd", "vdd"),
+    ]
+    # common centroid: both pairs centred on the middle of the group
+    for name in ("a1", "b2", "a2", "b1", "b1", "a2", "b2", "a1"):
+        upper.append((name, half, True) + pair[name])
+    upper += [
+        ("pair_dummy", dummy, True, "vdd", "vdd", "vdd"),
+        ("ref_src", REFERENCE_P, False, "ref_c", "vbp", "vdd"),
+        ("ref_cas", REFERENCE_P, False, "vbn", "vbpc", "ref_c"),
+        ("latch_tail", LATCH_TAIL, False, "latch_tail", "plb", "vdd"),
+        ("latch_in_p", LATCH_INPUT, True, "drain_n", "pre_p", "latch_tail"),
+        ("latch_in_n", LATCH_INPUT, True, "drain_p", "pre_n", "latch_tail"),
+        ("latch_cross_pn", LATCH_CROSS_P, False, "dec_n", "dec_p", "drain_n"),
+        ("latch_cross_pp", LATCH_CROSS_P, False, "dec_p", "dec_n", "drain_p"),
+        ("nor_r_p1", SR_P, False, "nor_r_m", "dec_n", "vdd"),
+        ("nor_r_p2", SR_P, False, "qi", "qbi", "nor_r_m"),
+        ("nor_s_p1", SR_P, False, "nor_s_m", "dec_p", "vdd"),
+        ("nor_s_p2", SR_P, False, "qbi", "qi", "nor_s_m"),
+        ("buf_q_p", SR_P, False, "q", "qbi", "vdd"),
+        ("buf_qb_p", SR_P, False, "qb", "qi", "vdd"),
+    ]
+    lower = [("ref_diode", REFERENCE_N, False, "vbn", "vbn", "vss")]
+    for side in "pnnppnnp":
+        lower.append(("sink", SINK, False, "pre_" + side, "vbn", "vss"))
+    lower += [
+        ("load_p", LOAD, True, "pre_p", "pre_p", "vss"),
+        ("load_n", LOAD, True, "pre_n", "pre_n", "vss"),
+        ("cross_p", CROSS, True, "pre_p", "pre_n", "vss"),
+        ("cross_n", CROSS, True, "pre_n", "pre_p", "vss"),
+        ("short", SHORT, False, "pre_p", "pr", "pre_n"),
+        ("latch_cross_nn", LATCH_CROSS_N, False, "dec_n", "dec_p", "vss"),
+        ("latch_cross_np", LATCH_CROSS_N, False, "dec_p", "dec_n", "vss"),
+        ("reset_on", LATCH_RESET, False, "dec_n", "plb", "vss"),
+        ("reset_op", LATCH_RESET, False, "dec_p", "plb", "vss"),
+        ("reset_dn", LATCH_RESET, False, "drain_n", "plb", "vss"),
+        ("reset_dp", LATCH_RESET, False, "drain_p", "plb", "vss"),
+        ("nor_r_n1", SR_N, False, "qi", "dec_n", "vss"),
+        ("nor_r_n2", SR_N, False, "qi", "qbi", "vss"),
+        ("nor_s_n1", SR_N, False, "qbi", "dec_p", "vss"),
+        ("nor_s_n2", SR_N, False, "qbi", "qi", "vss"),
+        ("buf_q_n", SR_N, False, "q", "qbi", "vss"),
+        ("buf_qb_n", SR_N, False, "qb", "qi", "vss"),
+    ]
+    shared = {"inp", "inn", "pr", "pl", "plb", "vbp", "vbpc", "vdd", "vss"}
+    rename = {"refp": f"tap{index}", "refn": f"refn{index}", "q": f"q{index}", "qb": f"qb{index}"}
+
+    def local(net):
+        if net in shared:
+            return net
+        return rename.get(net, f"{net}.{index}")
+
+    def nets(rows):
+        return [(name, size, lvt, local(d), local(g), local(s)) for name, size, lvt, d, g, s in rows]
+
+    return nets(upper), nets(lower)
+
+
+GLOBAL_TRACKS = ["vss", "vdd", "inp", "inn", "pr", "pl", "plb", "vbp", "vbpc",
+                 "tap0", "tap1", "tap2", "tap3", "tap4", "refn1", "refn2", "refn3", "refn4"]
+LOCAL_TRACKS = ["tail_a_c", "tail_a", "tail_b_c", "tail_b", "pre_p", "pre_n", "ref_c", "vbn",
+                "latch_tail", "drain_n", "drain_p", "dec_p", "dec_n", "nor_r_m", "nor_s_m", "qi", "qbi", "q", "qb"]
+PORTS = ["inp", "inn", "tap0", "tap1", "tap2", "tap3", "tap4", "refn1", "refn2", "refn3", "refn4",
+         "pr", "pl", "plb", "q1", "q2", "q3", "q4", "qb1", "qb2", "qb3", "qb4", "vbp", "vbpc", "vdd", "vss"]
+DUMMY_SEGMENT = 2.19
+END_DUMMY_P = (4, 0.5, 1)
+END_DUMMY_N = (4, 2, 1)
+
+
+def track_name(net):
+    if "." in net:
+        return net.split(".")[0]
+    if net[:2] == "qb" and net[2:].isdigit():
+        return "qb"
+    if net[:1] == "q" and net[1:].isdigit():
+        return "q"
+    return net
+
+
+def ladder(drawing, x, strip_bottom):
+    """four segments of the string with heads at tap0 and tap4 and a dummy segment beyond each head"""
+    dummy_length = DUMMY_SEGMENT + 2 * (0.33 + 0.2)
+    strip_x = x + dummy_length + 0.6
+    rects, taps = strip_geometry([0.219] * 4, origin=(strip_x, strip_bottom))
+    for rect in rects:
+        drawing.add(*rect)
+    strip_top = strip_bottom + STRIP_WIDTH
+    strip_end = max(r[3] for r in rects if r[0] == "poly")
+    terminals = []
+
+    # heads
+    heads = sorted((r for r in rects if r[0] == "li"), key=lambda r: r[1])
+    for net, (layer, x1, y1, x2, y2), outward in (("tap0", heads[0], -1), ("tap4", heads[1], 1)):
+        mx = x1 + 0.2
+        while mx <= x2 - 0.2:
+            my = y1 + 0.2
+            while my <= y2 - 0.2:
+                drawing.add(*square("mcon", mx, my, 0.085))
+                my += 0.45
+            mx += 0.45
+
+        # dummy segment, both ends on the head's net
+        if outward < 0:
+            dx1, dx2 = x, x + dummy_length
+        else:
+            dx1, dx2 = strip_end + 0.6, strip_end + 0.6 + dummy_length
+        drawing.add("poly", dx1, strip_bottom, dx2, strip_top)
+        drawing.add("polyres", dx1 + 0.53, strip_bottom, dx2 - 0.53, strip_top)
+        for cx in (dx1 + 0.165, dx2 - 0.165):
+            margin = (STRIP_WIDTH - (contacts_across() * CONTACT_PITCH - (CONTACT_PITCH - CONTACT))) / 2
+            for index in range(contacts_across()):
+                cy = strip_bottom + margin + CONTACT / 2 + index * CONTACT_PITCH
+                drawing.add(*square("licon", cx, cy, CONTACT / 2))
+            drawing.add("npc", cx - 0.185, strip_bottom + margin - 0.1, cx + 0.185, strip_top - margin + 0.1)
+            drawing.add("li", cx - 0.085, strip_bottom + margin - 0.08, cx + 0.085, strip_top - margin + 0.08)
+            my = y1 + 0.2
+            while my <= y2 - 0.2:
+                drawing.add(*square("mcon", cx, my, 0.085))
+                my += 0.45
+        drawing.add("met1", min(x1, dx1), y1, max(x2, dx2), y2)
+        column = drawing.free_column((x1 + x2) / 2 - 0.25)
+        terminals.append((net, column, strip_top - 0.6))
+
+    # tabs
+    for index, tap in enumerate(taps, start=1):
+        top = strip_top + TAB_REACH
+        contact = top - POLY_ENCLOSURE - CONTACT / 2
+        drawing.add("li", tap - 0.165, contact - 0.165, tap + 0.165, contact + 0.6)
+        drawing.add(*square("mcon", tap, contact + 0.4, 0.085))
+        drawing.add("met1", tap - 0.16, contact + 0.25, tap + 0.16, contact + 1.0)
+        drawing.columns.append(tap)
+        terminals.append((f"tap{index}", tap, contact + 0.84))
+    return terminals, max(strip_end + 0.6 + dummy_length, x)
+
+
+def build():
+    drawing = Drawing()
+    rows = [comparator(index) for index in range(1, 5)]
+    finger_max_p = max(size[0] / size[2] for upper, _ in rows for _, size, *rest in upper)
+    finger_max_n = max(size[0] / size[2] for _, lower in rows for _, size, *rest in lower)
+
+    # heights, from the channel's lower edge
+    track_count = len(GLOBAL_TRACKS) + len(LOCAL_TRACKS)
+    tracks = {name: 0.5 + index * TRACK_PITCH for index, name in enumerate(GLOBAL_TRACKS + LOCAL_TRACKS)}
+    channel_top = 0.5 + track_count * TRACK_PITCH
+    lower_row = -(DEVICE_BELOW + 0.4)
+    strip_bottom = -1.6 - STRIP_WIDTH
+    vss_y = min(lower_row - finger_max_n - DEVICE_ABOVE, strip_bottom) - 1.0
+    upper_row = channel_top + DEVICE_BELOW + 0.4
+    vdd_y = upper_row + finger_max_p + DEVICE_ABOVE + 1.0
+
+    # ladder, then the comparators with a dummy at each row's ends
+    terminals, x = ladder(drawing, 0.5, strip_bottom)
+    x += 1.5
+    found, upper_end = place_row(drawing, [("dummy", END_DUMMY_P, False, "vdd", "vdd", "vdd")], x, upper_row, False, vdd_y)
+    terminals += found
+    found, lower_end = place_row(drawing, [("dummy", END_DUMMY_N, False, "vss", "vss", "vss")], x, lower_row, True, vss_y)
+    terminals += found
+    x = max(upper_end, lower_end) + 1.0
+    for upper, lower in rows:
+        found, upper_end = place_row(drawing, upper, x, upper_row, False, vdd_y)
+        terminals += found
+        found, lower_end = place_row(drawing, lower, x, lower_row, True, vss_y)
+        terminals += found
+        x = max(upper_end, lower_end) + 1.0
+    found, upper_end = place_row(drawing, [("dummy", END_DUMMY_P, False, "vdd", "vdd", "vdd")], x, upper_row, False, vdd_y)
+    terminals += found
+    found, lower_end = place_row(drawing, [("dummy", END_DUMMY_N, False, "vss", "vss", "vss")], x, lower_row, True, vss_y)
+    terminals += found
+    x = max(upper_end, lower_end) + 0.5
+
+    # supply links at the right end
+    vdd_link = drawing.free_column(x)
+    vss_link = drawing.free_column(x)
+    terminals += [("vdd", vdd_link, vdd_y), ("vss", vss_link, vss_y)]
+    right = max(vdd_link, vss_link) + 0.8
+
+    # stubs and tracks
+    spans = {}
+    for net, column, y in terminals:
+        track = tracks[track_name(net)]
+        drawing.stub(column, y, track)
+        spans.setdefault(net, []).append(column)
+    spans.setdefault("pl", [1.0])
+    for net, columns in spans.items():
+        track = tracks[track_name(net)]
+        left = min(columns) - 0.2
+        if net in PORTS and track_name(net) == net and not net.startswith("tap") and net not in ("vdd", "vss"):
+            left = 0.0
+        drawing.add("met1", left, track - TRACK_WIDTH / 2, max(columns) + 0.2, track + TRACK_WIDTH / 2)
+        if net in PORTS and net not in ("vdd", "vss"):
+            drawing.label(net.upper(), left + 0.1, track)
+
+    # rails, ties and the well
+    tie_row(drawing, "n", 0.0, right, vdd_y)
+    tie_row(drawing, "p", 0.0, right, vss_y)
+    drawing.label("VDD", 0.5, vdd_y)
+    drawing.label("VSS", 0.5, vss_y)
+    drawing.add("nwell", -0.2, upper_row - 0.6, right + 0.2, vdd_y + 0.6)
+    return drawing
+
+
+def write(drawing, path):
+    library = gdstk.Library("hf_slice4", unit=1e-6, precision=5e-9)
+    cell = library.new_cell("hf_slice4")
+    by_layer = {}
+    for layer, x1, y1, x2, y2 in drawing.shapes:
+        by_layer.setdefault(layer, []).append(gdstk.rectangle((x1, y1), (x2, y2)))
+    for layer, shapes in by_layer.items():
+        number, datatype = LAYER[layer]
+        merged = gdstk.boolean(shapes, [], "or", layer=number, datatype=datatype)
+
+        # close implant and marker gaps under their spacing rule
+        if layer in ("nsdm", "psdm", "lvtn", "npc", "nwell"):
+            merged = gdstk.offset(merged, 0.2, join="miter", layer=number, datatype=datatype)
+            merged = gdstk.offset(merged, -0.2, join="miter", layer=number, datatype=datatype)
+        cell.add(*merged)
+    for text, x, y, layer in drawing.labels:
+        number, datatype = LABEL[layer]
+        cell.add(gdstk.Label(text, (x, y), layer=number, texttype=datatype))
+        cell.add(gdstk.rectangle((x - 0.05, y - 0.05), (x + 0.05, y + 0.05), layer=number, datatype=16))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
+    return cell
+
+
+if __name__ == "__main__":
+    cell = write(build(), sys.argv[1] if len(sys.argv) > 1 else "build/layout/hf_slice4.gds")
+    (x1, y1), (x2, y2) = cell.bounding_box()
+    print(f"hf_slice4 {x2 - x1:.2f} x {y2 - y1:.2f} um")
