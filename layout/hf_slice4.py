@@ -348,10 +348,15 @@ def comparator(index):
     return nets(upper), nets(lower)
 
 
-GLOBAL_TRACKS = ["vss", "vdd", "inp", "inn", "pr", "pl", "plb", "vbp", "vbpc",
-                 "tap0", "tap1", "tap2", "tap3", "tap4", "refn1", "refn2", "refn3", "refn4"]
-LOCAL_TRACKS = ["tail_a_c", "tail_a", "tail_b_c", "tail_b", "pre_p", "pre_n", "ref_c", "vbn",
-                "latch_tail", "drain_n", "drain_p", "dec_p", "dec_n", "nor_r_m", "nor_s_m", "qi", "qbi", "q", "qb"]
+# channel tracks from the bottom; "|" is a vss shield across the slice, so that the two nets of
+# every differential pair see the same neighbours and the same crossing stubs
+GLOBAL_TRACKS = ["vss", "vdd", "|", "inp", "inn", "|", "pr", "pl", "plb", "|", "vbp", "vbpc", "|",
+                 "tap0", "tap1", "tap2", "tap3", "tap4", "refn1", "refn2", "refn3", "refn4", "|"]
+LOCAL_TRACKS = ["ref_c", "vbn", "latch_tail", "|", "tail_a_c", "tail_b_c", "|", "tail_a", "tail_b", "|",
+                "pre_p", "|", "pre_n", "|", "drain_n", "|", "drain_p", "|", "dec_p", "|", "dec_n", "|",
+                "nor_r_m", "nor_s_m", "|", "qi", "qbi", "|", "q", "qb", "|"]
+PAIRS = [("inp", "inn"), ("tail_a_c", "tail_b_c"), ("tail_a", "tail_b"), ("pre_p", "pre_n"),
+         ("drain_n", "drain_p"), ("dec_p", "dec_n"), ("nor_r_m", "nor_s_m"), ("qi", "qbi"), ("q", "qb")]
 PORTS = ["inp", "inn", "tap0", "tap1", "tap2", "tap3", "tap4", "refn1", "refn2", "refn3", "refn4",
          "pr", "pl", "plb", "q1", "q2", "q3", "q4", "qb1", "qb2", "qb3", "qb4", "vbp", "vbpc", "vdd", "vss"]
 DUMMY_SEGMENT = 2.19
@@ -366,6 +371,16 @@ def track_name(net):
         return "qb"
     if net[:1] == "q" and net[1:].isdigit():
         return "q"
+    return net
+
+
+def partner(net):
+    """the other net of a differential pair, or the net itself"""
+    name = track_name(net)
+    for first, second in PAIRS:
+        if name in (first, second):
+            other = second if name == first else first
+            return net.replace(name, other, 1)
     return net
 
 
@@ -432,8 +447,10 @@ def build():
     finger_max_n = max(size[0] / size[2] for _, lower in rows for _, size, *rest in lower)
 
     # heights, from the channel's lower edge
-    track_count = len(GLOBAL_TRACKS) + len(LOCAL_TRACKS)
-    tracks = {name: 0.5 + index * TRACK_PITCH for index, name in enumerate(GLOBAL_TRACKS + LOCAL_TRACKS)}
+    order = GLOBAL_TRACKS + LOCAL_TRACKS
+    track_count = len(order)
+    tracks = {name: 0.5 + index * TRACK_PITCH for index, name in enumerate(order) if name != "|"}
+    shields = [0.5 + index * TRACK_PITCH for index, name in enumerate(order) if name == "|"]
     channel_top = 0.5 + track_count * TRACK_PITCH
     lower_row = -(DEVICE_BELOW + 0.4)
     strip_bottom = -1.6 - STRIP_WIDTH
@@ -461,14 +478,21 @@ def build():
     terminals += found
     x = max(upper_end, lower_end) + 0.5
 
-    # supply links at the right end
+    # supply links at the right end; the vss link also ties every shield
     vdd_link = drawing.free_column(x)
     vss_link = drawing.free_column(x)
-    terminals += [("vdd", vdd_link, vdd_y), ("vss", vss_link, vss_y)]
+    terminals.append(("vdd", vdd_link, vdd_y))
     right = max(vdd_link, vss_link) + 0.8
+    drawing.add("met2", vss_link - 0.13, vss_y - 0.16, vss_link + 0.13, max(shields) + 0.16)
+    for y in [vss_y, tracks["vss"]] + shields:
+        drawing.via(vss_link, y)
+    for y in shields:
+        drawing.add("met1", 0.0, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
 
-    # stubs and tracks
-    spans = {}
+    # stubs and tracks; both nets of a pair span the same length
+    drawing.terminals = terminals
+    drawing.tracks = tracks
+    spans = {"vss": [vss_link]}
     for net, column, y in terminals:
         track = tracks[track_name(net)]
         drawing.stub(column, y, track)
@@ -476,10 +500,11 @@ def build():
     spans.setdefault("pl", [1.0])
     for net, columns in spans.items():
         track = tracks[track_name(net)]
-        left = min(columns) - 0.2
+        both = columns + spans.get(partner(net), [])
+        left = min(both) - 0.2
         if net in PORTS and track_name(net) == net and not net.startswith("tap") and net not in ("vdd", "vss"):
             left = 0.0
-        drawing.add("met1", left, track - TRACK_WIDTH / 2, max(columns) + 0.2, track + TRACK_WIDTH / 2)
+        drawing.add("met1", left, track - TRACK_WIDTH / 2, max(both) + 0.2, track + TRACK_WIDTH / 2)
         if net in PORTS and net not in ("vdd", "vss"):
             drawing.label(net.upper(), left + 0.1, track)
 
