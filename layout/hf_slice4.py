@@ -202,13 +202,14 @@ class Drawing:
         self.shapes = []
         self.labels = []
         self.columns = []
+        self.reserved = []
 
     def add(self, layer, x1, y1, x2, y2):
         self.shapes.append((layer, snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
 
     def free_column(self, start):
         x = snap(start)
-        while any(abs(x - used) < COLUMN_PITCH - 1e-6 for used in self.columns):
+        while any(abs(x - used) < COLUMN_PITCH - 1e-6 for used in self.columns + self.reserved):
             x = snap(x + 0.05)
         self.columns.append(x)
         return x
@@ -239,7 +240,7 @@ def place_row(drawing, devices, x, row_y, flip, rail_y):
         x = snap(x)
         width, length, fingers = size
         diffusion = fingers * length + (fingers + 1) * SOURCE_DRAIN
-        wanted = [(net, key) for net, key in ((source, "s"), (drain, "d"), (gate, "g"))
+        wanted = [(net, key) for net, key in ((source, "s"), (gate, "g"), (drain, "d"))
                   if not (key == "s" and net == rail_net)]
         columns = []
         start = x + 0.2
@@ -280,83 +281,77 @@ def tie_row(drawing, kind, x1, x2, y):
     drawing.add("met1", x1, y - 0.5, x2, y + 0.5)
 
 
-def comparator(index):
-    """the two device rows of one comparator, nets local to it suffixed"""
+SWAP = [("pre_p", "pre_n"), ("inp", "inn"), ("refp", "refn"), ("tail_a", "tail_b"), ("tail_a_c", "tail_b_c"),
+        ("drain_n", "drain_p"), ("dec_p", "dec_n"), ("nor_r_m", "nor_s_m"), ("qi", "qbi"), ("q", "qb")]
+SWAPPED = {**dict(SWAP), **{second: first for first, second in SWAP}}
+
+
+def comparator():
+    """one comparator: a block of bias and odd devices at its left end, then the left halves of the
+    two rows from the outside in; the right halves are their mirror images with every pair swapped"""
     half = (PAIR[0] / 2, PAIR[1], PAIR[2] // 2)
     dummy = (PAIR[0] / PAIR[2], PAIR[1], 1)
     pair = {"a1": ("pre_n", "inp", "tail_a"), "a2": ("pre_p", "refp", "tail_a"),
             "b1": ("pre_n", "refn", "tail_b"), "b2": ("pre_p", "inn", "tail_b")}
-    upper = [
-        ("tail_a_src", TAIL, False, "tail_a_c", "vbp", "vdd"),
-        ("tail_a_cas", TAIL, False, "tail_a", "vbpc", "tail_a_c"),
-        ("tail_b_src", TAIL, False, "tail_b_c", "vbp", "vdd"),
-        ("tail_b_cas", TAIL, False, "tail_b", "vbpc", "tail_b_c"),
-        ("pair_dummy", dummy, True, "vdd", "vdd", "vdd"),
-    ]
-    # common centroid: both pairs centred on the middle of the group
-    for name in ("a1", "b2", "a2", "b1", "b1", "a2", "b2", "a1"):
-        upper.append((name, half, True) + pair[name])
-    upper += [
-        ("pair_dummy", dummy, True, "vdd", "vdd", "vdd"),
+    end_upper = [
         ("ref_src", REFERENCE_P, False, "ref_c", "vbp", "vdd"),
         ("ref_cas", REFERENCE_P, False, "vbn", "vbpc", "ref_c"),
         ("latch_tail", LATCH_TAIL, False, "latch_tail", "plb", "vdd"),
-        ("latch_in_p", LATCH_INPUT, True, "drain_n", "pre_p", "latch_tail"),
-        ("latch_in_n", LATCH_INPUT, True, "drain_p", "pre_n", "latch_tail"),
-        ("latch_cross_pn", LATCH_CROSS_P, False, "dec_n", "dec_p", "drain_n"),
-        ("latch_cross_pp", LATCH_CROSS_P, False, "dec_p", "dec_n", "drain_p"),
-        ("nor_r_p1", SR_P, False, "nor_r_m", "dec_n", "vdd"),
-        ("nor_r_p2", SR_P, False, "qi", "qbi", "nor_r_m"),
-        ("nor_s_p1", SR_P, False, "nor_s_m", "dec_p", "vdd"),
-        ("nor_s_p2", SR_P, False, "qbi", "qi", "nor_s_m"),
-        ("buf_q_p", SR_P, False, "q", "qbi", "vdd"),
-        ("buf_qb_p", SR_P, False, "qb", "qi", "vdd"),
     ]
-    lower = [("ref_diode", REFERENCE_N, False, "vbn", "vbn", "vss")]
-    for side in "pnnppnnp":
-        lower.append(("sink", SINK, False, "pre_" + side, "vbn", "vss"))
-    lower += [
-        ("load_p", LOAD, True, "pre_p", "pre_p", "vss"),
-        ("load_n", LOAD, True, "pre_n", "pre_n", "vss"),
-        ("cross_p", CROSS, True, "pre_p", "pre_n", "vss"),
-        ("cross_n", CROSS, True, "pre_n", "pre_p", "vss"),
+    end_lower = [
+        ("ref_diode", REFERENCE_N, False, "vbn", "vbn", "vss"),
         ("short", SHORT, False, "pre_p", "pr", "pre_n"),
-        ("latch_cross_nn", LATCH_CROSS_N, False, "dec_n", "dec_p", "vss"),
-        ("latch_cross_np", LATCH_CROSS_N, False, "dec_p", "dec_n", "vss"),
-        ("reset_on", LATCH_RESET, False, "dec_n", "plb", "vss"),
-        ("reset_op", LATCH_RESET, False, "dec_p", "plb", "vss"),
-        ("reset_dn", LATCH_RESET, False, "drain_n", "plb", "vss"),
-        ("reset_dp", LATCH_RESET, False, "drain_p", "plb", "vss"),
-        ("nor_r_n1", SR_N, False, "qi", "dec_n", "vss"),
-        ("nor_r_n2", SR_N, False, "qi", "qbi", "vss"),
-        ("nor_s_n1", SR_N, False, "qbi", "dec_p", "vss"),
-        ("nor_s_n2", SR_N, False, "qbi", "qi", "vss"),
-        ("buf_q_n", SR_N, False, "q", "qbi", "vss"),
-        ("buf_qb_n", SR_N, False, "qb", "qi", "vss"),
     ]
+    upper = [
+        ("buf_q_p", SR_P, False, "q", "qbi", "vdd"),
+        ("nor_r_p2", SR_P, False, "qi", "qbi", "nor_r_m"),
+        ("nor_r_p1", SR_P, False, "nor_r_m", "dec_n", "vdd"),
+        ("latch_cross_pn", LATCH_CROSS_P, False, "dec_n", "dec_p", "drain_n"),
+        ("latch_in_p", LATCH_INPUT, True, "drain_n", "pre_p", "latch_tail"),
+        ("tail_a_src", TAIL, False, "tail_a_c", "vbp", "vdd"),
+        ("tail_a_cas", TAIL, False, "tail_a", "vbpc", "tail_a_c"),
+        ("pair_dummy", dummy, True, "vdd", "vdd", "vdd"),
+    ]
+
+    # common centroid a1 b2 a2 b1 | a2 b1 a1 b2: each pair's two devices share a centre
+    for name in ("a1", "b2", "a2", "b1"):
+        upper.append((name, half, True) + pair[name])
+    lower = [
+        ("buf_q_n", SR_N, False, "q", "qbi", "vss"),
+        ("nor_r_n2", SR_N, False, "qi", "qbi", "vss"),
+        ("nor_r_n1", SR_N, False, "qi", "dec_n", "vss"),
+        ("reset_on", LATCH_RESET, False, "dec_n", "plb", "vss"),
+        ("reset_dn", LATCH_RESET, False, "drain_n", "plb", "vss"),
+        ("latch_cross_nn", LATCH_CROSS_N, False, "dec_n", "dec_p", "vss"),
+        ("cross_p", CROSS, True, "pre_p", "pre_n", "vss"),
+        ("load_p", LOAD, True, "pre_p", "pre_p", "vss"),
+    ]
+    for side in "pnnp":
+        lower.append(("sink", SINK, False, "pre_" + side, "vbn", "vss"))
+    return end_upper, end_lower, upper, lower
+
+
+def localise(rows, index, swap=False):
     shared = {"inp", "inn", "pr", "pl", "plb", "vbp", "vbpc", "vdd", "vss"}
     rename = {"refp": f"tap{index}", "refn": f"refn{index}", "q": f"q{index}", "qb": f"qb{index}"}
 
     def local(net):
+        if swap:
+            net = SWAPPED.get(net, net)
         if net in shared:
             return net
         return rename.get(net, f"{net}.{index}")
 
-    def nets(rows):
-        return [(name, size, lvt, local(d), local(g), local(s)) for name, size, lvt, d, g, s in rows]
-
-    return nets(upper), nets(lower)
+    return [(name, size, lvt, local(d), local(g), local(s)) for name, size, lvt, d, g, s in rows]
 
 
-# channel tracks from the bottom; "|" is a vss shield across the slice, so that the two nets of
-# every differential pair see the same neighbours and the same crossing stubs
-GLOBAL_TRACKS = ["vss", "vdd", "|", "inp", "inn", "|", "pr", "pl", "plb", "|", "vbp", "vbpc", "|",
-                 "tap0", "tap1", "tap2", "tap3", "tap4", "refn1", "refn2", "refn3", "refn4", "|"]
-LOCAL_TRACKS = ["ref_c", "vbn", "latch_tail", "|", "tail_a_c", "tail_b_c", "|", "tail_a", "tail_b", "|",
-                "pre_p", "|", "pre_n", "|", "drain_n", "|", "drain_p", "|", "dec_p", "|", "dec_n", "|",
-                "nor_r_m", "nor_s_m", "|", "qi", "qbi", "|", "q", "qb", "|"]
-PAIRS = [("inp", "inn"), ("tail_a_c", "tail_b_c"), ("tail_a", "tail_b"), ("pre_p", "pre_n"),
-         ("drain_n", "drain_p"), ("dec_p", "dec_n"), ("nor_r_m", "nor_s_m"), ("qi", "qbi"), ("q", "qb")]
+# channel tracks from the nmos side up; "|" is a vss shield across the slice, and the two nets of a
+# pair change places at every comparator's centre, so that each sees what the other sees
+TRACKS = ["vss", "pr", "|", "plb", "pl", "|", "vbn", "|", ("pre_p", "|", "pre_n"), "|",
+          ("drain_n", "|", "drain_p"), "|", ("dec_p", "|", "dec_n"), "|", ("qi", "qbi"), "|", ("q", "qb"), "|",
+          ("nor_r_m", "nor_s_m"), "|", "latch_tail", "ref_c", "|", ("tail_a_c", "tail_b_c"), "|",
+          ("tail_a", "tail_b"), "|", "vbp", "vbpc", "|", ("tap1", "refn1"), "|", ("tap2", "refn2"), "|",
+          ("tap3", "refn3"), "|", ("tap4", "refn4"), "|", "tap0", "|", ("inp", "|", "inn"), "|", "vdd"]
 PORTS = ["inp", "inn", "tap0", "tap1", "tap2", "tap3", "tap4", "refn1", "refn2", "refn3", "refn4",
          "pr", "pl", "plb", "q1", "q2", "q3", "q4", "qb1", "qb2", "qb3", "qb4", "vbp", "vbpc", "vdd", "vss"]
 DUMMY_SEGMENT = 2.19
@@ -374,14 +369,36 @@ def track_name(net):
     return net
 
 
-def partner(net):
-    """the other net of a differential pair, or the net itself"""
-    name = track_name(net)
-    for first, second in PAIRS:
-        if name in (first, second):
-            other = second if name == first else first
-            return net.replace(name, other, 1)
-    return net
+def track_plan():
+    """y of every single track, the (unswapped, swapped) y of every pair net, the shields and the top"""
+    singles, pairs, shields = {}, {}, []
+    y = 0.5
+    for entry in TRACKS:
+        if entry == "|":
+            shields.append(y)
+        elif isinstance(entry, str):
+            singles[entry] = y
+        else:
+            lower = y
+            if len(entry) == 3:
+                shields.append(y + TRACK_PITCH)
+                y += TRACK_PITCH
+            y += TRACK_PITCH
+            pairs[entry[0]] = (lower, y)
+            pairs[entry[-1]] = (y, lower)
+        y += TRACK_PITCH
+    return singles, pairs, shields, y
+
+
+def swap_local(net):
+    """the net that a mirrored device takes in place of this one"""
+    base, dot, index = net.partition(".")
+    if dot:
+        return SWAPPED.get(base, base) + dot + index
+    for first, second in (("tap", "refn"), ("refn", "tap"), ("qb", "q"), ("q", "qb")):
+        if net.startswith(first) and net[len(first):].isdigit():
+            return second + net[len(first):]
+    return SWAPPED.get(net, net)
 
 
 def ladder(drawing, x, strip_bottom):
@@ -440,43 +457,67 @@ def ladder(drawing, x, strip_bottom):
     return terminals, max(strip_end + 0.6 + dummy_length, x)
 
 
+def hop(drawing, centre, upper, lower):
+    """the net on the upper track left of a centre reaches the lower one through met3"""
+    for x, y in ((centre - 0.6, upper), (centre + 0.6, lower)):
+        drawing.via(x, y)
+    drawing.add("met2", centre - 0.785, upper - 0.185, centre - 0.415, upper + 0.585)
+    drawing.add("met2", centre + 0.415, lower - 0.185, centre + 0.785, upper + 0.585)
+    for x in (centre - 0.6, centre + 0.6):
+        drawing.add("via2", x - 0.1, upper + 0.3, x + 0.1, upper + 0.5)
+    drawing.add("met3", centre - 0.765, upper + 0.235, centre + 0.765, upper + 0.565)
+
+
 def build():
     drawing = Drawing()
-    rows = [comparator(index) for index in range(1, 5)]
-    finger_max_p = max(size[0] / size[2] for upper, _ in rows for _, size, *rest in upper)
-    finger_max_n = max(size[0] / size[2] for _, lower in rows for _, size, *rest in lower)
+    singles, pairs, shields, channel_top = track_plan()
+    end_upper, end_lower, upper, lower = comparator()
+    finger_max_p = max(size[0] / size[2] for _, size, *rest in end_upper + upper)
+    finger_max_n = max(size[0] / size[2] for _, size, *rest in end_lower + lower)
 
     # heights, from the channel's lower edge
-    order = GLOBAL_TRACKS + LOCAL_TRACKS
-    track_count = len(order)
-    tracks = {name: 0.5 + index * TRACK_PITCH for index, name in enumerate(order) if name != "|"}
-    shields = [0.5 + index * TRACK_PITCH for index, name in enumerate(order) if name == "|"]
-    channel_top = 0.5 + track_count * TRACK_PITCH
     lower_row = -(DEVICE_BELOW + 0.4)
     strip_bottom = -1.6 - STRIP_WIDTH
     vss_y = min(lower_row - finger_max_n - DEVICE_ABOVE, strip_bottom) - 1.0
     upper_row = channel_top + DEVICE_BELOW + 0.4
     vdd_y = upper_row + finger_max_p + DEVICE_ABOVE + 1.0
 
-    # ladder, then the comparators with a dummy at each row's ends
+    def row_pair(upper_devices, lower_devices, x):
+        found_upper, upper_end = place_row(drawing, upper_devices, x, upper_row, False, vdd_y)
+        found_lower, lower_end = place_row(drawing, lower_devices, x, lower_row, True, vss_y)
+        return found_upper + found_lower, max(upper_end, lower_end)
+
+    # ladder, row-end dummies, and each comparator as its end block and two mirrored halves
     terminals, x = ladder(drawing, 0.5, strip_bottom)
-    x += 1.5
-    found, upper_end = place_row(drawing, [("dummy", END_DUMMY_P, False, "vdd", "vdd", "vdd")], x, upper_row, False, vdd_y)
+    row_dummies = ([("dummy", END_DUMMY_P, False, "vdd", "vdd", "vdd")],
+                   [("dummy", END_DUMMY_N, False, "vss", "vss", "vss")])
+    found, x = row_pair(*row_dummies, x + 1.5)
     terminals += found
-    found, lower_end = place_row(drawing, [("dummy", END_DUMMY_N, False, "vss", "vss", "vss")], x, lower_row, True, vss_y)
-    terminals += found
-    x = max(upper_end, lower_end) + 1.0
-    for upper, lower in rows:
-        found, upper_end = place_row(drawing, upper, x, upper_row, False, vdd_y)
+    centres = []
+    for index in range(1, 5):
+        found, x = row_pair(localise(end_upper, index), localise(end_lower, index), x + 1.0)
         terminals += found
-        found, lower_end = place_row(drawing, lower, x, lower_row, True, vss_y)
-        terminals += found
-        x = max(upper_end, lower_end) + 1.0
-    found, upper_end = place_row(drawing, [("dummy", END_DUMMY_P, False, "vdd", "vdd", "vdd")], x, upper_row, False, vdd_y)
+        start = snap(x + 1.0)
+        first_shape, first_column = len(drawing.shapes), len(drawing.columns)
+        found, x = row_pair(localise(upper, index), localise(lower, index), start)
+        centre = snap(x + 1.3)
+        centres.append(centre)
+        drawing.reserved += [centre - 0.6, centre, centre + 0.6]
+        for layer, x1, y1, x2, y2 in list(drawing.shapes[first_shape:]):
+            drawing.add(layer, 2 * centre - x2, y1, 2 * centre - x1, y2)
+        drawing.columns += [snap(2 * centre - column) for column in drawing.columns[first_column:]]
+        for net, column, y in found:
+            terminals += [(net, column, y), (swap_local(net), snap(2 * centre - column), y)]
+        x = 2 * centre - start
+    found, x = row_pair(*row_dummies, x + 1.0)
     terminals += found
-    found, lower_end = place_row(drawing, [("dummy", END_DUMMY_N, False, "vss", "vss", "vss")], x, lower_row, True, vss_y)
-    terminals += found
-    x = max(upper_end, lower_end) + 0.5
+    x += 0.5
+
+    def track_y(net, x):
+        name = track_name(net)
+        if name in pairs:
+            return pairs[name][sum(1 for c in centres if c < x) % 2]
+        return singles[name]
 
     # supply links at the right end; the vss link also ties every shield
     vdd_link = drawing.free_column(x)
@@ -484,29 +525,46 @@ def build():
     terminals.append(("vdd", vdd_link, vdd_y))
     right = max(vdd_link, vss_link) + 0.8
     drawing.add("met2", vss_link - 0.13, vss_y - 0.16, vss_link + 0.13, max(shields) + 0.16)
-    for y in [vss_y, tracks["vss"]] + shields:
+    for y in [vss_y, singles["vss"]] + shields:
         drawing.via(vss_link, y)
     for y in shields:
         drawing.add("met1", 0.0, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
 
-    # stubs and tracks; both nets of a pair span the same length
+    # stubs
     drawing.terminals = terminals
-    drawing.tracks = tracks
     spans = {"vss": [vss_link]}
     for net, column, y in terminals:
-        track = tracks[track_name(net)]
-        drawing.stub(column, y, track)
+        drawing.stub(column, y, track_y(net, column))
         spans.setdefault(net, []).append(column)
     spans.setdefault("pl", [1.0])
+
+    # tracks, cut where a pair changes places; both nets of a pair span the same length,
+    # symmetric about their comparator's centre
     for net, columns in spans.items():
-        track = tracks[track_name(net)]
-        both = columns + spans.get(partner(net), [])
-        left = min(both) - 0.2
-        if net in PORTS and track_name(net) == net and not net.startswith("tap") and net not in ("vdd", "vss"):
+        name = track_name(net)
+        both = columns + spans.get(swap_local(net), []) if name in pairs else columns
+        left, right_end = min(both) - 0.2, max(both) + 0.2
+        if name in pairs and ("." in net or name in ("q", "qb")):
+            centre = centres[int(net.split(".")[-1] if "." in net else net.lstrip("qb")) - 1]
+            left, right_end = min(left, 2 * centre - right_end), max(right_end, 2 * centre - left)
+        if net in PORTS and name == net and net not in ("vdd", "vss", "tap0"):
             left = 0.0
-        drawing.add("met1", left, track - TRACK_WIDTH / 2, max(both) + 0.2, track + TRACK_WIDTH / 2)
+        pieces = [left]
+        for centre in centres:
+            if left < centre < right_end:
+                before, after = track_y(net, centre - 0.01), track_y(net, centre + 0.01)
+                if before > after:
+                    pieces += [centre - 0.44, centre + 0.44]
+                    hop(drawing, centre, before, after)
+                else:
+                    pieces += [centre + 0.16, centre - 0.16]
+                    drawing.stub(centre, before, after)
+        pieces.append(right_end)
+        for start, stop in zip(pieces[0::2], pieces[1::2]):
+            y = track_y(net, (start + stop) / 2)
+            drawing.add("met1", start, y - TRACK_WIDTH / 2, stop, y + TRACK_WIDTH / 2)
         if net in PORTS and net not in ("vdd", "vss"):
-            drawing.label(net.upper(), left + 0.1, track)
+            drawing.label(net.upper(), left + 0.1, track_y(net, left + 0.1))
 
     # rails, ties and the well
     tie_row(drawing, "n", 0.0, right, vdd_y)
