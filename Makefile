@@ -2,11 +2,11 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl tables test signoff check converter plots clean
+.PHONY: all build rtl tables layout layout-png test signoff check converter plots clean
 
 all: build
 
-build: rtl tables
+build: rtl tables layout
 
 rtl: build/rtl/encoder.vvp
 
@@ -19,6 +19,19 @@ tables: build/tables/.done
 build/tables/.done: scripts/sizing_tables.py
 	$(PYTHON) scripts/sizing_tables.py build/tables
 	touch $@
+
+# the drawn slice; gdstk from PyPI
+layout: build/layout/hf_slice4.gds
+
+build/layout/hf_slice4.gds: layout/hf_slice4.py circuits/hf_ladder.spice
+	$(PYTHON) layout/hf_slice4.py $@
+
+# its picture, through KLayout's own Python
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout-png: build/layout/hf_slice4.png
+
+build/layout/hf_slice4.png: build/layout/hf_slice4.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
 
 test:
 	$(PYTHON) -m pytest -q tests

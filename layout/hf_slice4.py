@@ -3,8 +3,6 @@ import re
 import sys
 from pathlib import Path
 
-import gdstk
-
 ROOT = Path(__file__).resolve().parent.parent
 
 # kit gds layers
@@ -576,6 +574,8 @@ def build():
 
 
 def write(drawing, path):
+    import gdstk
+
     library = gdstk.Library("hf_slice4", unit=1e-6, precision=5e-9)
     cell = library.new_cell("hf_slice4")
     by_layer = {}
