@@ -139,7 +139,7 @@ SOURCE_DRAIN = 0.29       # one contact and its gate spacing on either side
 COLUMN_PITCH = 0.5        # vertical met2 stubs
 SLOT_GAP = 0.5
 VT_GAP = 0.8              # between lvt and standard devices
-TRACK_PITCH = 0.6
+TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.3
 STRAP = 0.32
 SOURCE_STRAP = 0.35       # strap centres beyond the diffusion
@@ -286,26 +286,22 @@ SWAPPED = {**dict(SWAP), **{second: first for first, second in SWAP}}
 
 def comparator():
     """one comparator: a block of bias and odd devices at its left end, then the left halves of the
-    two rows from the outside in; the right halves are their mirror images with every pair swapped"""
+    two rows from the outside in; the right halves are their mirror images with every pair swapped,
+    and the latch sits at the centre to keep its nodes short"""
     half = (PAIR[0] / 2, PAIR[1], PAIR[2] // 2)
     dummy = (PAIR[0] / PAIR[2], PAIR[1], 1)
     pair = {"a1": ("pre_n", "inp", "tail_a"), "a2": ("pre_p", "refp", "tail_a"),
             "b1": ("pre_n", "refn", "tail_b"), "b2": ("pre_p", "inn", "tail_b")}
+    latch_tail = (LATCH_TAIL[0] / 2, LATCH_TAIL[1], LATCH_TAIL[2] // 2)
     end_upper = [
         ("ref_src", REFERENCE_P, False, "ref_c", "vbp", "vdd"),
         ("ref_cas", REFERENCE_P, False, "vbn", "vbpc", "ref_c"),
-        ("latch_tail", LATCH_TAIL, False, "latch_tail", "plb", "vdd"),
     ]
     end_lower = [
         ("ref_diode", REFERENCE_N, False, "vbn", "vbn", "vss"),
         ("short", SHORT, False, "pre_p", "pr", "pre_n"),
     ]
     upper = [
-        ("buf_q_p", SR_P, False, "q", "qbi", "vdd"),
-        ("nor_r_p2", SR_P, False, "qi", "qbi", "nor_r_m"),
-        ("nor_r_p1", SR_P, False, "nor_r_m", "dec_n", "vdd"),
-        ("latch_cross_pn", LATCH_CROSS_P, False, "dec_n", "dec_p", "drain_n"),
-        ("latch_in_p", LATCH_INPUT, True, "drain_n", "pre_p", "latch_tail"),
         ("tail_a_src", TAIL, False, "tail_a_c", "vbp", "vdd"),
         ("tail_a_cas", TAIL, False, "tail_a", "vbpc", "tail_a_c"),
         ("pair_dummy", dummy, True, "vdd", "vdd", "vdd"),
@@ -314,18 +310,26 @@ def comparator():
     # common centroid a1 b2 a2 b1 | a2 b1 a1 b2: each pair's two devices share a centre
     for name in ("a1", "b2", "a2", "b1"):
         upper.append((name, half, True) + pair[name])
-    lower = [
-        ("buf_q_n", SR_N, False, "q", "qbi", "vss"),
-        ("nor_r_n2", SR_N, False, "qi", "qbi", "vss"),
-        ("nor_r_n1", SR_N, False, "qi", "dec_n", "vss"),
-        ("reset_on", LATCH_RESET, False, "dec_n", "plb", "vss"),
-        ("reset_dn", LATCH_RESET, False, "drain_n", "plb", "vss"),
-        ("latch_cross_nn", LATCH_CROSS_N, False, "dec_n", "dec_p", "vss"),
-        ("cross_p", CROSS, True, "pre_p", "pre_n", "vss"),
-        ("load_p", LOAD, True, "pre_p", "pre_p", "vss"),
+    upper += [
+        ("pair_dummy", dummy, True, "vdd", "vdd", "vdd"),
+        ("latch_in_p", LATCH_INPUT, True, "drain_n", "pre_p", "latch_tail"),
+        ("latch_tail", latch_tail, False, "latch_tail", "plb", "vdd"),
+        ("latch_cross_pn", LATCH_CROSS_P, False, "dec_n", "dec_p", "drain_n"),
+        ("nor_r_p1", SR_P, False, "nor_r_m", "dec_n", "vdd"),
+        ("nor_r_p2", SR_P, False, "qi", "qbi", "nor_r_m"),
+        ("buf_q_p", SR_P, False, "q", "qbi", "vdd"),
     ]
-    for side in "pnnp":
-        lower.append(("sink", SINK, False, "pre_" + side, "vbn", "vss"))
+    lower = [("sink", SINK, False, "pre_" + side, "vbn", "vss") for side in "pnnp"]
+    lower += [
+        ("load_p", LOAD, True, "pre_p", "pre_p", "vss"),
+        ("cross_p", CROSS, True, "pre_p", "pre_n", "vss"),
+        ("latch_cross_nn", LATCH_CROSS_N, False, "dec_n", "dec_p", "vss"),
+        ("reset_dn", LATCH_RESET, False, "drain_n", "plb", "vss"),
+        ("reset_on", LATCH_RESET, False, "dec_n", "plb", "vss"),
+        ("nor_r_n1", SR_N, False, "qi", "dec_n", "vss"),
+        ("nor_r_n2", SR_N, False, "qi", "qbi", "vss"),
+        ("buf_q_n", SR_N, False, "q", "qbi", "vss"),
+    ]
     return end_upper, end_lower, upper, lower
 
 
@@ -343,13 +347,12 @@ def localise(rows, index, swap=False):
     return [(name, size, lvt, local(d), local(g), local(s)) for name, size, lvt, d, g, s in rows]
 
 
-# channel tracks from the nmos side up; "|" is a vss shield across the slice, and the two nets of a
-# pair change places at every comparator's centre, so that each sees what the other sees
-TRACKS = ["vss", "pr", "|", "plb", "pl", "|", "vbn", "|", ("pre_p", "|", "pre_n"), "|",
-          ("drain_n", "|", "drain_p"), "|", ("dec_p", "|", "dec_n"), "|", ("qi", "qbi"), "|", ("q", "qb"), "|",
-          ("nor_r_m", "nor_s_m"), "|", "latch_tail", "ref_c", "|", ("tail_a_c", "tail_b_c"), "|",
-          ("tail_a", "tail_b"), "|", "vbp", "vbpc", "|", ("tap1", "refn1"), "|", ("tap2", "refn2"), "|",
-          ("tap3", "refn3"), "|", ("tap4", "refn4"), "|", "tap0", "|", ("inp", "|", "inn"), "|", "vdd"]
+# channel tracks from the nmos side up, "" a free slot; the two nets of a pair change places at every
+# comparator's centre, so that with the mirrored halves each sees what the other sees
+TRACKS = ["vss", "pr", "vbn", ("pre_p", "", "pre_n"), "plb", ("drain_n", "", "drain_p"), "pl",
+          ("dec_p", "", "dec_n"), ("qi", "qbi"), ("q", "qb"), ("nor_r_m", "nor_s_m"), "latch_tail",
+          ("tail_a_c", "tail_b_c"), "ref_c", ("tail_a", "tail_b"), "vbp", ("tap1", "refn1"), "vbpc",
+          ("tap2", "refn2"), "tap0", ("tap3", "refn3"), ("tap4", "refn4"), ("inp", "", "inn"), "vdd"]
 PORTS = ["inp", "inn", "tap0", "tap1", "tap2", "tap3", "tap4", "refn1", "refn2", "refn3", "refn4",
          "pr", "pl", "plb", "q1", "q2", "q3", "q4", "qb1", "qb2", "qb3", "qb4", "vbp", "vbpc", "vdd", "vss"]
 DUMMY_SEGMENT = 2.19
@@ -368,24 +371,21 @@ def track_name(net):
 
 
 def track_plan():
-    """y of every single track, the (unswapped, swapped) y of every pair net, the shields and the top"""
-    singles, pairs, shields = {}, {}, []
+    """y of every single track, the (unswapped, swapped) y of every pair net, each pair's hop offset, and the top"""
+    singles, pairs, offsets = {}, {}, {}
     y = 0.5
     for entry in TRACKS:
-        if entry == "|":
-            shields.append(y)
-        elif isinstance(entry, str):
-            singles[entry] = y
+        if isinstance(entry, str):
+            if entry:
+                singles[entry] = y
         else:
             lower = y
-            if len(entry) == 3:
-                shields.append(y + TRACK_PITCH)
-                y += TRACK_PITCH
-            y += TRACK_PITCH
+            y += TRACK_PITCH * (len(entry) - 1)
             pairs[entry[0]] = (lower, y)
             pairs[entry[-1]] = (y, lower)
+            offsets[entry[0]] = offsets[entry[-1]] = 0.6 if len(offsets) % 4 == 0 else 1.2
         y += TRACK_PITCH
-    return singles, pairs, shields, y
+    return singles, pairs, offsets, y
 
 
 def swap_local(net):
@@ -455,20 +455,20 @@ def ladder(drawing, x, strip_bottom):
     return terminals, max(strip_end + 0.6 + dummy_length, x)
 
 
-def hop(drawing, centre, upper, lower):
+def hop(drawing, centre, upper, lower, offset):
     """the net on the upper track left of a centre reaches the lower one through met3"""
-    for x, y in ((centre - 0.6, upper), (centre + 0.6, lower)):
+    for x, y in ((centre - offset, upper), (centre + offset, lower)):
         drawing.via(x, y)
-    drawing.add("met2", centre - 0.785, upper - 0.185, centre - 0.415, upper + 0.585)
-    drawing.add("met2", centre + 0.415, lower - 0.185, centre + 0.785, upper + 0.585)
-    for x in (centre - 0.6, centre + 0.6):
+    drawing.add("met2", centre - offset - 0.185, upper - 0.185, centre - offset + 0.185, upper + 0.585)
+    drawing.add("met2", centre + offset - 0.185, lower - 0.185, centre + offset + 0.185, upper + 0.585)
+    for x in (centre - offset, centre + offset):
         drawing.add("via2", x - 0.1, upper + 0.3, x + 0.1, upper + 0.5)
-    drawing.add("met3", centre - 0.765, upper + 0.235, centre + 0.765, upper + 0.565)
+    drawing.add("met3", centre - offset - 0.165, upper + 0.235, centre + offset + 0.165, upper + 0.565)
 
 
 def build():
     drawing = Drawing()
-    singles, pairs, shields, channel_top = track_plan()
+    singles, pairs, offsets, channel_top = track_plan()
     end_upper, end_lower, upper, lower = comparator()
     finger_max_p = max(size[0] / size[2] for _, size, *rest in end_upper + upper)
     finger_max_n = max(size[0] / size[2] for _, size, *rest in end_lower + lower)
@@ -498,9 +498,9 @@ def build():
         start = snap(x + 1.0)
         first_shape, first_column = len(drawing.shapes), len(drawing.columns)
         found, x = row_pair(localise(upper, index), localise(lower, index), start)
-        centre = snap(x + 1.3)
+        centre = snap(x + 1.9)
         centres.append(centre)
-        drawing.reserved += [centre - 0.6, centre, centre + 0.6]
+        drawing.reserved += [centre + offset for offset in (-1.2, -0.6, 0, 0.6, 1.2)]
         for layer, x1, y1, x2, y2 in list(drawing.shapes[first_shape:]):
             drawing.add(layer, 2 * centre - x2, y1, 2 * centre - x1, y2)
         drawing.columns += [snap(2 * centre - column) for column in drawing.columns[first_column:]]
@@ -517,20 +517,15 @@ def build():
             return pairs[name][sum(1 for c in centres if c < x) % 2]
         return singles[name]
 
-    # supply links at the right end; the vss link also ties every shield
+    # supply links at the right end
     vdd_link = drawing.free_column(x)
     vss_link = drawing.free_column(x)
-    terminals.append(("vdd", vdd_link, vdd_y))
+    terminals += [("vdd", vdd_link, vdd_y), ("vss", vss_link, vss_y)]
     right = max(vdd_link, vss_link) + 0.8
-    drawing.add("met2", vss_link - 0.13, vss_y - 0.16, vss_link + 0.13, max(shields) + 0.16)
-    for y in [vss_y, singles["vss"]] + shields:
-        drawing.via(vss_link, y)
-    for y in shields:
-        drawing.add("met1", 0.0, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
 
     # stubs
     drawing.terminals = terminals
-    spans = {"vss": [vss_link]}
+    spans = {}
     for net, column, y in terminals:
         drawing.stub(column, y, track_y(net, column))
         spans.setdefault(net, []).append(column)
@@ -552,8 +547,9 @@ def build():
             if left < centre < right_end:
                 before, after = track_y(net, centre - 0.01), track_y(net, centre + 0.01)
                 if before > after:
-                    pieces += [centre - 0.44, centre + 0.44]
-                    hop(drawing, centre, before, after)
+                    offset = offsets[name]
+                    pieces += [centre - offset + 0.16, centre + offset - 0.16]
+                    hop(drawing, centre, before, after, offset)
                 else:
                     pieces += [centre + 0.16, centre - 0.16]
                     drawing.stub(centre, before, after)
