@@ -216,10 +216,12 @@ class Drawing:
         self.add("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
     def stub(self, x, y_from, y_to):
-        """met2 from a strap to a track, a via at each end"""
-        self.add("met2", x - 0.13, min(y_from, y_to) - 0.16, x + 0.13, max(y_from, y_to) + 0.16)
-        self.via(x, y_from)
-        self.via(x, y_to)
+        """met2 from a strap to a track, narrow between its via pads"""
+        low, high = min(y_from, y_to), max(y_from, y_to)
+        self.add("met2", x - 0.07, low, x + 0.07, high)
+        for y in (low, high):
+            self.add("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+            self.via(x, y)
 
     def label(self, text, x, y, layer="met1"):
         self.labels.append((text, snap(x), snap(y), layer))
@@ -540,8 +542,10 @@ def build():
         if name in pairs and ("." in net or name in ("q", "qb")):
             centre = centres[int(net.split(".")[-1] if "." in net else net.lstrip("qb")) - 1]
             left, right_end = min(left, 2 * centre - right_end), max(right_end, 2 * centre - left)
-        if net in PORTS and name == net and net not in ("vdd", "vss", "tap0"):
-            left = 0.0
+        # every net that is not one comparator's own crosses the whole slice, so that each
+        # comparator's two halves see the same tracks
+        if "." not in net and name not in ("q", "qb"):
+            left, right_end = 0.0, right
         pieces = [left]
         for centre in centres:
             if left < centre < right_end:
