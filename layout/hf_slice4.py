@@ -288,8 +288,9 @@ SWAPPED = {**dict(SWAP), **{second: first for first, second in SWAP}}
 
 def comparator():
     """one comparator: a block of bias and odd devices at its left end, then the left halves of the
-    two rows from the outside in; the right halves are their mirror images with every pair swapped,
-    and the latch sits at the centre to keep its nodes short"""
+    rows from the outside in; the right halves are their mirror images with every pair swapped. The
+    latch and SR latch sit at the centre, their nmos in a row of their own above the main channel,
+    so that their nodes only reach down into a short local channel"""
     half = (PAIR[0] / 2, PAIR[1], PAIR[2] // 2)
     dummy = (PAIR[0] / PAIR[2], PAIR[1], 1)
     pair = {"a1": ("pre_n", "inp", "tail_a"), "a2": ("pre_p", "refp", "tail_a"),
@@ -312,8 +313,8 @@ def comparator():
     # common centroid a1 b2 a2 b1 | a2 b1 a1 b2: each pair's two devices share a centre
     for name in ("a1", "b2", "a2", "b1"):
         upper.append((name, half, True) + pair[name])
-    upper += [
-        ("pair_dummy", dummy, True, "vdd", "vdd", "vdd"),
+    upper.append(("pair_dummy", dummy, True, "vdd", "vdd", "vdd"))
+    latch_upper = [
         ("latch_in_p", LATCH_INPUT, True, "drain_n", "pre_p", "latch_tail"),
         ("latch_tail", latch_tail, False, "latch_tail", "plb", "vdd"),
         ("latch_cross_pn", LATCH_CROSS_P, False, "dec_n", "dec_p", "drain_n"),
@@ -325,6 +326,8 @@ def comparator():
     lower += [
         ("load_p", LOAD, True, "pre_p", "pre_p", "vss"),
         ("cross_p", CROSS, True, "pre_p", "pre_n", "vss"),
+    ]
+    latch_lower = [
         ("latch_cross_nn", LATCH_CROSS_N, False, "dec_n", "dec_p", "vss"),
         ("reset_dn", LATCH_RESET, False, "drain_n", "plb", "vss"),
         ("reset_on", LATCH_RESET, False, "dec_n", "plb", "vss"),
@@ -332,7 +335,7 @@ def comparator():
         ("nor_r_n2", SR_N, False, "qi", "qbi", "vss"),
         ("buf_q_n", SR_N, False, "q", "qbi", "vss"),
     ]
-    return end_upper, end_lower, upper, lower
+    return end_upper, end_lower, upper, lower, latch_upper, latch_lower
 
 
 def localise(rows, index, swap=False):
@@ -349,12 +352,13 @@ def localise(rows, index, swap=False):
     return [(name, size, lvt, local(d), local(g), local(s)) for name, size, lvt, d, g, s in rows]
 
 
-# channel tracks from the nmos side up, "" a free slot; the two nets of a pair change places at every
+# channel tracks from the bottom up, "" a free slot; the two nets of a pair change places at every
 # comparator's centre, so that with the mirrored halves each sees what the other sees
-TRACKS = ["vss", "pr", "vbn", ("pre_p", "", "pre_n"), "plb", ("drain_n", "", "drain_p"), "pl",
-          ("dec_p", "", "dec_n"), ("qi", "qbi"), ("q", "qb"), ("nor_r_m", "nor_s_m"), "latch_tail",
-          ("tail_a_c", "tail_b_c"), "ref_c", ("tail_a", "tail_b"), "vbp", ("tap1", "refn1"), "vbpc",
-          ("tap2", "refn2"), "tap0", ("tap3", "refn3"), ("tap4", "refn4"), ("inp", "", "inn"), "vdd"]
+TRACKS = ["vss", "pr", "vbn", ("pre_p", "", "pre_n"), "pl", ("tail_a_c", "tail_b_c"), "ref_c",
+          ("tail_a", "tail_b"), "vbp", ("tap1", "refn1"), "vbpc", ("tap2", "refn2"), "tap0", ("tap3", "refn3"),
+          ("tap4", "refn4"), ("inp", "", "inn"), "vdd"]
+LATCH_TRACKS = ["plb", ("drain_n", "", "drain_p"), "latch_tail", ("dec_p", "", "dec_n"), ("qi", "qbi"),
+                ("q", "qb"), ("nor_r_m", "nor_s_m")]
 PORTS = ["inp", "inn", "tap0", "tap1", "tap2", "tap3", "tap4", "refn1", "refn2", "refn3", "refn4",
          "pr", "pl", "plb", "q1", "q2", "q3", "q4", "qb1", "qb2", "qb3", "qb4", "vbp", "vbpc", "vdd", "vss"]
 DUMMY_SEGMENT = 2.19
@@ -372,11 +376,11 @@ def track_name(net):
     return net
 
 
-def track_plan():
-    """y of every single track, the (unswapped, swapped) y of every pair net, each pair's hop offset, and the top"""
-    singles, pairs, offsets = {}, {}, {}
-    y = 0.5
-    for entry in TRACKS:
+def track_plan(order, base, singles, pairs, offsets):
+    """fills the y of every single track, the (unswapped, swapped) y of every pair net and each pair's
+    hop offset; returns the band's top"""
+    y = base
+    for entry in order:
         if isinstance(entry, str):
             if entry:
                 singles[entry] = y
@@ -387,7 +391,7 @@ def track_plan():
             pairs[entry[-1]] = (y, lower)
             offsets[entry[0]] = offsets[entry[-1]] = 0.6 if len(offsets) % 4 == 0 else 1.2
         y += TRACK_PITCH
-    return singles, pairs, offsets, y
+    return y
 
 
 def swap_local(net):
@@ -470,22 +474,35 @@ def hop(drawing, centre, upper, lower, offset):
 
 def build():
     drawing = Drawing()
-    singles, pairs, offsets, channel_top = track_plan()
-    end_upper, end_lower, upper, lower = comparator()
-    finger_max_p = max(size[0] / size[2] for _, size, *rest in end_upper + upper)
+    end_upper, end_lower, upper, lower, latch_upper, latch_lower = comparator()
+    finger_max_p = max(size[0] / size[2] for _, size, *rest in end_upper + upper + latch_upper)
     finger_max_n = max(size[0] / size[2] for _, size, *rest in end_lower + lower)
+    finger_max_latch = max(size[0] / size[2] for _, size, *rest in latch_lower)
 
-    # heights, from the channel's lower edge
+    # heights from the main channel's lower edge: nmos row, main channel, local ties,
+    # latch nmos row, latch channel, pmos row
+    singles, pairs, offsets = {}, {}, {}
+    channel_top = track_plan(TRACKS, 0.5, singles, pairs, offsets)
     lower_row = -(DEVICE_BELOW + 0.4)
     strip_bottom = -1.6 - STRIP_WIDTH
     vss_y = min(lower_row - finger_max_n - DEVICE_ABOVE, strip_bottom) - 1.0
-    upper_row = channel_top + DEVICE_BELOW + 0.4
+    local_vss_y = channel_top + 0.5
+    latch_row = local_vss_y + 1.0 + DEVICE_ABOVE + finger_max_latch
+    latch_top = track_plan(LATCH_TRACKS, latch_row + DEVICE_BELOW + 0.4, singles, pairs, offsets)
+    upper_row = latch_top + DEVICE_BELOW + 0.4 - TRACK_PITCH
     vdd_y = upper_row + finger_max_p + DEVICE_ABOVE + 1.0
 
-    def row_pair(upper_devices, lower_devices, x):
+    def row_pair(upper_devices, lower_devices, x, latch_upper=(), latch_lower=()):
         found_upper, upper_end = place_row(drawing, upper_devices, x, upper_row, False, vdd_y)
         found_lower, lower_end = place_row(drawing, lower_devices, x, lower_row, True, vss_y)
-        return found_upper + found_lower, max(upper_end, lower_end)
+        found = found_upper + found_lower
+        if latch_upper:
+            latch_start = upper_end + VT_GAP
+            found_upper, upper_end = place_row(drawing, latch_upper, latch_start, upper_row, False, vdd_y)
+            found_lower, latch_end = place_row(drawing, latch_lower, latch_start, latch_row, True, local_vss_y)
+            found += found_upper + found_lower
+            upper_end = max(upper_end, latch_end)
+        return found, max(upper_end, lower_end)
 
     # ladder, row-end dummies, and each comparator as its end block and two mirrored halves
     terminals, x = ladder(drawing, 0.5, strip_bottom)
@@ -499,7 +516,8 @@ def build():
         terminals += found
         start = snap(x + 1.0)
         first_shape, first_column = len(drawing.shapes), len(drawing.columns)
-        found, x = row_pair(localise(upper, index), localise(lower, index), start)
+        found, x = row_pair(localise(upper, index), localise(lower, index), start,
+                            localise(latch_upper, index), localise(latch_lower, index))
         centre = snap(x + 1.9)
         centres.append(centre)
         drawing.reserved += [centre + offset for offset in (-1.2, -0.6, 0, 0.6, 1.2)]
@@ -522,8 +540,9 @@ def build():
     # supply links at the right end
     vdd_link = drawing.free_column(x)
     vss_link = drawing.free_column(x)
-    terminals += [("vdd", vdd_link, vdd_y), ("vss", vss_link, vss_y)]
-    right = max(vdd_link, vss_link) + 0.8
+    local_vss_link = drawing.free_column(x)
+    terminals += [("vdd", vdd_link, vdd_y), ("vss", vss_link, vss_y), ("vss", local_vss_link, local_vss_y)]
+    right = max(vdd_link, vss_link, local_vss_link) + 0.8
 
     # stubs
     drawing.terminals = terminals
@@ -567,6 +586,7 @@ def build():
     # rails, ties and the well
     tie_row(drawing, "n", 0.0, right, vdd_y)
     tie_row(drawing, "p", 0.0, right, vss_y)
+    tie_row(drawing, "p", 0.0, right, local_vss_y)
     drawing.label("VDD", 0.5, vdd_y)
     drawing.label("VSS", 0.5, vss_y)
     drawing.add("nwell", -0.2, upper_row - 0.6, right + 0.2, vdd_y + 0.6)
