@@ -1,4 +1,3 @@
-import math
 import re
 import sys
 from pathlib import Path
@@ -26,8 +25,8 @@ SINK = (8, 2, 2)              # hf_preamp sinks, four a side
 LOAD = (4, 1, 1)              # hf_preamp diode loads, lvt
 CROSS = (2, 1.25, 1)          # hf_preamp cross-coupled pair, lvt
 SHORT = (2, 0.15, 1)          # hf_preamp output short
-LATCH_TAIL = (8, 0.15, 2)
-LATCH_INPUT = (16, 0.5, 4)    # lvt
+LATCH_TAIL = (8, 0.15, 2)     # hf_latch tail, one finger each side of the centre
+LATCH_INPUT = (16, 0.5, 4)    # hf_latch input pair, lvt
 LATCH_CROSS_P = (4, 0.15, 1)
 LATCH_CROSS_N = (2, 0.15, 1)
 LATCH_RESET = (1, 0.15, 1)
@@ -160,7 +159,7 @@ def square(layer, x, y, half):
     return (layer, x - half, y - half, x + half, y + half)
 
 
-def transistor(width, length, fingers, slot):
+def transistor(width, length, fingers, reach):
     """one multi-finger device with its diffusion on [0, wf]: source strap above, drain strap and gate pad below"""
     finger = width / fingers
     diffusion = fingers * length + (fingers + 1) * SOURCE_DRAIN
@@ -189,9 +188,9 @@ def transistor(width, length, fingers, slot):
     shapes.append(("li", columns[0] - 0.165, GATE_STRAP - 0.085, columns[-1] + 0.165, GATE_STRAP + 0.085))
     shapes += [square("mcon", x, GATE_STRAP, 0.085) for x in columns]
 
-    # straps across the slot
-    for y in (source_y, DRAIN_STRAP, GATE_STRAP):
-        shapes.append(("met1", 0, y - STRAP / 2, slot, y + STRAP / 2))
+    # each strap only as far as its own stub
+    for key, y in (("s", source_y), ("d", DRAIN_STRAP), ("g", GATE_STRAP)):
+        shapes.append(("met1", 0, y - STRAP / 2, max(diffusion, reach.get(key, 0)), y + STRAP / 2))
     return shapes, diffusion, finger, {"s": source_y, "d": DRAIN_STRAP, "g": GATE_STRAP}
 
 
@@ -249,7 +248,8 @@ def place_row(drawing, devices, x, row_y, flip, rail_y):
             columns.append((net, key, column))
             start = column + 2 * COLUMN_PITCH
         slot = max(diffusion, max((c[2] for c in columns), default=x) - x + 0.2)
-        shapes, diffusion, finger, straps = transistor(width, length, fingers, slot)
+        reach = {key: column - x + 0.16 for net, key, column in columns}
+        shapes, diffusion, finger, straps = transistor(width, length, fingers, reach)
 
         def flip_y(y):
             return row_y - y if flip else row_y + y
@@ -545,7 +545,6 @@ def build():
     right = max(vdd_link, vss_link, local_vss_link) + 0.8
 
     # stubs
-    drawing.terminals = terminals
     spans = {}
     for net, column, y in terminals:
         drawing.stub(column, y, track_y(net, column))
