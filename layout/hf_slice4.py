@@ -357,7 +357,7 @@ def localise(rows, index, swap=False):
 TRACKS = ["vss", "pr", "vbn", ("pre_p", "", "pre_n"), "pl", ("tail_a_c", "tail_b_c"), "ref_c",
           ("tail_a", "tail_b"), "vbp", ("tap1", "refn1"), "vbpc", ("tap2", "refn2"), "tap0", ("tap3", "refn3"),
           ("tap4", "refn4"), ("inp", "", "inn"), "vdd"]
-LATCH_TRACKS = ["plb", ("dec_p", "", "dec_n"), ("qi", "", "qbi"), ("q", "qb"), ("drain_n", "", "drain_p"),
+LATCH_TRACKS = ["plb", "", ("dec_p", "", "dec_n"), ("qi", "", "qbi"), ("q", "qb"), ("drain_n", "", "drain_p"),
                 ("nor_r_m", "nor_s_m"), "latch_tail"]
 PORTS = ["inp", "inn", "tap0", "tap1", "tap2", "tap3", "tap4", "refn1", "refn2", "refn3", "refn4",
          "pr", "pl", "plb", "q1", "q2", "q3", "q4", "qb1", "qb2", "qb3", "qb4", "vbp", "vbpc", "vdd", "vss"]
