@@ -406,10 +406,10 @@ def swap_local(net):
 
 
 def ladder(drawing, x, strip_bottom):
-    """four segments of the string with heads at tap0 and tap4 and a dummy segment beyond each head"""
+    """hf_ladder's segments t14 to t18, with heads at tap0 and tap4 and a dummy segment beyond each head"""
     dummy_length = DUMMY_SEGMENT + 2 * (0.33 + 0.2)
     strip_x = x + dummy_length + 0.6
-    rects, taps = strip_geometry([0.219] * 4, origin=(strip_x, strip_bottom))
+    rects, taps = strip_geometry(ladder_lengths()[14:18], origin=(strip_x, strip_bottom))
     for rect in rects:
         drawing.add(*rect)
     strip_top = strip_bottom + STRIP_WIDTH
