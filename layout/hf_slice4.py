@@ -194,6 +194,41 @@ def transistor(width, length, fingers, reach):
     return shapes, diffusion, finger, {"s": source_y, "d": DRAIN_STRAP, "g": GATE_STRAP}
 
 
+STACK_MIDDLE = 0.6           # uncontacted diffusion between the two gates of a series stack
+
+
+def stack(width, length, reach):
+    """two series devices on one diffusion, the node between them never leaving it; the source
+    strap is above, the drain strap and the two gate pads below"""
+    middle = STACK_MIDDLE
+    diffusion = 2 * SOURCE_DRAIN + 2 * length + middle
+    rows = contact_centres(0, width)
+    source_x, drain_x = SOURCE_DRAIN / 2, diffusion - SOURCE_DRAIN / 2
+    source_y = width + SOURCE_STRAP
+    shapes = [("diff", 0, 0, diffusion, width)]
+    for x in (source_x, drain_x):
+        shapes += [square("licon", x, y, CONTACT / 2) for y in rows]
+    shapes.append(("li", source_x - 0.085, rows[0] - 0.165, source_x + 0.085, source_y + 0.085))
+    shapes.append(square("mcon", source_x, source_y, 0.085))
+    shapes.append(("li", drain_x - 0.085, DRAIN_STRAP - 0.085, drain_x + 0.085, rows[-1] + 0.165))
+    shapes.append(square("mcon", drain_x, DRAIN_STRAP, 0.085))
+    straps = {"s": source_y, "d": DRAIN_STRAP}
+    for key, left in (("g1", SOURCE_DRAIN), ("g2", SOURCE_DRAIN + length + middle)):
+        centre = left + length / 2
+        shapes.append(("poly", left, GATE_STRAP + 0.165, left + length, width + 0.13))
+        shapes.append(("poly", centre - 0.135, GATE_STRAP - 0.165, centre + 0.135, GATE_STRAP + 0.165))
+        shapes.append(square("licon", centre, GATE_STRAP, CONTACT / 2))
+        shapes.append(square("npc", centre, GATE_STRAP, 0.185))
+        shapes.append(("li", centre - 0.085, GATE_STRAP - 0.165, centre + 0.085, GATE_STRAP + 0.165))
+        shapes.append(square("mcon", centre, GATE_STRAP, 0.085))
+        pad = reach.get(key, centre)
+        shapes.append(("met1", min(centre - 0.16, pad - 0.32), GATE_STRAP - STRAP / 2, max(centre + 0.16, pad), GATE_STRAP + STRAP / 2))
+        straps[key] = GATE_STRAP
+    for key, y in (("s", source_y), ("d", DRAIN_STRAP)):
+        shapes.append(("met1", 0, y - STRAP / 2, max(diffusion, reach.get(key, 0)), y + STRAP / 2))
+    return shapes, diffusion, width, straps
+
+
 class Drawing:
     def __init__(self):
         self.shapes = []
@@ -238,8 +273,14 @@ def place_row(drawing, devices, x, row_y, flip, rail_y):
         previous_vt = lvt
         x = snap(x)
         width, length, fingers = size
-        diffusion = fingers * length + (fingers + 1) * SOURCE_DRAIN
-        wanted = [(net, key) for net, key in ((source, "s"), (gate, "g"), (drain, "d"))
+        stacked = isinstance(gate, tuple)
+        if stacked:
+            diffusion = 2 * SOURCE_DRAIN + 2 * length + STACK_MIDDLE
+            gates = ((gate[0], "g1"), (gate[1], "g2"))
+        else:
+            diffusion = fingers * length + (fingers + 1) * SOURCE_DRAIN
+            gates = ((gate, "g"),)
+        wanted = [(net, key) for net, key in ((source, "s"),) + gates + ((drain, "d"),)
                   if not (key == "s" and net == rail_net)]
         columns = []
         start = x + 0.2
@@ -249,7 +290,10 @@ def place_row(drawing, devices, x, row_y, flip, rail_y):
             start = column + 2 * COLUMN_PITCH
         slot = max(diffusion, max((c[2] for c in columns), default=x) - x + 0.2)
         reach = {key: column - x + 0.16 for net, key, column in columns}
-        shapes, diffusion, finger, straps = transistor(width, length, fingers, reach)
+        if stacked:
+            shapes, diffusion, finger, straps = stack(width, length, reach)
+        else:
+            shapes, diffusion, finger, straps = transistor(width, length, fingers, reach)
 
         def flip_y(y):
             return row_y - y if flip else row_y + y
@@ -318,8 +362,7 @@ def comparator():
         ("latch_in_p", LATCH_INPUT, True, "drain_n", "pre_p", "latch_tail"),
         ("latch_tail", latch_tail, False, "latch_tail", "plb", "vdd"),
         ("latch_cross_pn", LATCH_CROSS_P, False, "dec_n", "dec_p", "drain_n"),
-        ("nor_r_p1", SR_P, False, "nor_r_m", "dec_n", "vdd"),
-        ("nor_r_p2", SR_P, False, "qi", "qbi", "nor_r_m"),
+        ("nor_r_p", SR_P, False, "qi", ("dec_n", "qbi"), "vdd"),
         ("buf_q_p", SR_P, False, "q", "qbi", "vdd"),
     ]
     lower = [("sink", SINK, False, "pre_" + side, "vbn", "vss") for side in "pnnp"]
@@ -349,7 +392,10 @@ def localise(rows, index, swap=False):
             return net
         return rename.get(net, f"{net}.{index}")
 
-    return [(name, size, lvt, local(d), local(g), local(s)) for name, size, lvt, d, g, s in rows]
+    def gates(g):
+        return tuple(local(net) for net in g) if isinstance(g, tuple) else local(g)
+
+    return [(name, size, lvt, local(d), gates(g), local(s)) for name, size, lvt, d, g, s in rows]
 
 
 # channel tracks from the bottom up, "" a free slot; the two nets of a pair change places at every
@@ -358,7 +404,7 @@ TRACKS = ["vss", "pr", "vbn", ("pre_p", "", "pre_n"), "pl", ("tail_a_c", "tail_b
           ("tail_a", "tail_b"), "vbp", ("tap1", "refn1"), "vbpc", ("tap2", "refn2"), "tap0", ("tap3", "refn3"),
           ("tap4", "refn4"), ("inp", "", "inn"), "vdd"]
 LATCH_TRACKS = ["plb", "", ("dec_p", "", "dec_n"), ("qi", "", "qbi"), ("q", "qb"), ("drain_n", "", "drain_p"),
-                ("nor_r_m", "nor_s_m"), "latch_tail"]
+                "latch_tail"]
 PORTS = ["inp", "inn", "tap0", "tap1", "tap2", "tap3", "tap4", "refn1", "refn2", "refn3", "refn4",
          "pr", "pl", "plb", "q1", "q2", "q3", "q4", "qb1", "qb2", "qb3", "qb4", "vbp", "vbpc", "vdd", "vss"]
 DUMMY_SEGMENT = 2.19
