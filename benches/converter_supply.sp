@@ -25,10 +25,11 @@ rinn innsrc inn 50
 
 xadc inp inn refp refn clk rst_n d4 d3 d2 d1 d0 vdd 0 hf_adc
 
-* The loop's sampled sense node has no dc path in the operating point. Starting it at
-* T16 starts VCMB near its balanced level, where the followers and preamp tails draw
-* their running currents; the held common mode itself is not judged here.
-.ic v(xadc.xloop.sense)=0.45
+* The loop's sampled sense node has no dc path in the operating point, so VCMB would
+* start at a rail. It starts here at its settled typical value instead (about 1.19 V at
+* the sampling edge, converter_startup), where the followers and preamp tails draw
+* their running currents within a few cycles; the held common mode is not judged here.
+.ic v(xadc.vcmb)=1.19
 
 .csparam tfrom={tfrom}
 .csparam tstop={tstop}
