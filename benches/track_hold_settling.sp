@@ -29,8 +29,9 @@ vdn sn cm pwl(
 rsp sp vinp 50
 rsn sn vinn 50
 
-* clock, sampled on the falling edge
-vclk clkin 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
+* clock, sampled on the falling edge, high for duty of the period
+.param duty=0.5
+vclk clkin 0 pulse(0 {vdd} 0 50p 50p {duty*5n - 50p} 5n)
 rclk clkin clk 50
 xclk clk p1 p1b p1eb p2 p2b pr pl plb pe vdd 0 hf_clock_gen
 cpe pe 0 20f  $ encoder clock input, estimate
@@ -107,7 +108,7 @@ xlat29 pa29 pb29 pl plb la29 lb29 vdd 0 hf_latch
 xlat30 pa30 pb30 pl plb la30 lb30 vdd 0 hf_latch
 xlat31 pa31 pb31 pl plb la31 lb31 vdd 0 hf_latch
 
-.save v(outp) v(outn) v(sp) v(sn) v(clk) v(p1eb) v(p2) v(vcmb) v(t16) v(xth.holdp) v(xth.holdn) i(vth_sup)
+.save v(outp) v(outn) v(sp) v(sn) v(clk) v(p1eb) v(p2) v(pr) v(vcmb) v(t16) v(xth.holdp) v(xth.holdn) i(vth_sup)
 .csparam tstop=100.500n
 .csparam vhalf={vdd/2}
 .csparam vlo={0.1*vdd}
@@ -123,6 +124,7 @@ let dresetn = abs(v(xth.holdn) - v(vcmb))
 let dresetd = abs(v(xth.holdp) - v(xth.holdn))
 let settle_ns = 0
 let clk_settle_ns = 0
+let pr_margin_ns = 1
 let sign_ok = 1
 let hold_reset_mv = 0
 let hold_reset_diff_mv = 0
@@ -178,6 +180,11 @@ repeat 4
   if tclk > clk_settle_ns
     let clk_settle_ns = tclk
   end
+  meas tran tpr when v(pr)=$&vhalf fall=1 from=$&tsamp
+  let margin = (tpr - tlast)*1e9
+  if margin < pr_margin_ns
+    let pr_margin_ns = margin
+  end
   let k = k + 1
 end
 meas tran ith avg i(vth_sup) from=80n to=100n
@@ -186,6 +193,7 @@ let follower_ma = -ith*1e3/2
 * the clock generator's latency from the CLK pin is printed apart
 echo "settle_ns = $&settle_ns"
 echo "clk_settle_ns = $&clk_settle_ns"
+echo "pr_margin_ns = $&pr_margin_ns"
 echo "th_gain = $&th_gain"
 echo "sign_ok = $&sign_ok"
 echo "hold_reset_mv = $&hold_reset_mv"

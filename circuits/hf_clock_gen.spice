@@ -10,6 +10,17 @@ xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends
 
+.subckt hf_clock_gen_oai3 a b c d y vdd vss wn=3 wp=4
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpc y c mid vdd sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={0.58*wp} as={0.58*wp} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
+xpd mid d vdd vdd sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={0.58*wp} as={0.58*wp} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
+xna y a mid1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnd mid2 d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends
+
 .subckt hf_clock_gen_nor2 a b y vdd vss wn=1 wp=4
 xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpb y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -17,57 +28,82 @@ xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends
 
+* output rises one rc delay after the input falls and drops at once when it rises
+.subckt hf_clock_gen_rc a y vdd vss l=52 w=8
+xp top a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr top node sky130_fd_pr__res_generic_po w=0.5 l={l}
+xn node a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc node vss sky130_fd_pr__cap_mim_m3_1 w={w} l={w}
+xs0 node s0 vdd vss hf_clock_gen_inv wn=0.5 wp=1
+xs1 s0 y vdd vss hf_clock_gen_inv wn=1 wp=2
+.ends
+
 .subckt hf_clock_gen clk p1 p1b p1eb p2 p2b pr pl plb pe vdd vss
 
 * input buffer
-xin0 clk cb vdd vss hf_clock_gen_inv wn=2 wp=4
+xin0 clk cb vdd vss hf_clock_gen_inv wn=4 wp=8
 xin1 cb c vdd vss hf_clock_gen_inv wn=4 wp=8
 
-* hold extension: cd is clk delayed by the latch decision window
-xd1 c d1 vdd vss hf_clock_gen_inv wn=1 wp=2
+* hold frame
+* h is set by the falling clk edge and held by its own loop until the decision delay
+* has run, so the hold length does not depend on the clk high time
+xh0 c keep h vdd vss hf_clock_gen_nand2 wn=8 wp=8
+xh1 h endb keep vdd vss hf_clock_gen_nand2 wn=2 wp=2
+xholdb h hb vdd vss hf_clock_gen_inv wn=8 wp=16
+xholdbuf hb hbuf vdd vss hf_clock_gen_inv wn=8 wp=16
+
+* delays from the sampling edge
+xrpr hb prd vdd vss hf_clock_gen_rc l=52 w=7.55  $ 0.1 ns after t/h settling at tt, and early enough at ff for the release kick to die within th_settling
+xrpl hb pld vdd vss hf_clock_gen_rc l=104 w=9.05  $ sets the latch edge at ss only (clock_timing)
+
+* decision delay, latch clock edge to the end of hold
+xd1 plb2 d1 vdd vss hf_clock_gen_inv wn=1 wp=2
 xd2 d1 d2 vdd vss hf_clock_gen_inv wn=1 wp=2
 xd3 d2 d3 vdd vss hf_clock_gen_inv wn=1 wp=2
-xd4 d3 cd vdd vss hf_clock_gen_inv wn=1 wp=2
-xcd1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ 35 fF a stage, about 140 ps (inverter_delay_tt)
-xcd2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcd3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcd4 cd vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcd1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5  $ plb to p2 about 1.04 ns at ss (clock_timing)
+xcd2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xcd3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xd4 d3 dend vdd vss hf_clock_gen_inv wn=1 wp=2
+xend hbuf dend endb vdd vss hf_clock_gen_nand2 wn=2 wp=2
 
-* hold window, high from the sampling edge until cd rises
-xhold c cd h vdd vss hf_clock_gen_nand2 wn=4 wp=4
-xholdb h hb vdd vss hf_clock_gen_inv wn=4 wp=8
-
-* non-overlap logic: e (p1eb), a (p1), b (p2); the drivers below all have two stages
-* of equal fanout, so the gaps at the outputs are the gate delays of this ring
+* non-overlap logic: e (p1eb), a (p1), b (p2)
 xe0 h b eo vdd vss hf_clock_gen_nor2 wn=3 wp=12
-xe1 eo e vdd vss hf_clock_gen_inv wn=4 wp=8
-xa0 e b a vdd vss hf_clock_gen_nor2 wn=4 wp=16
-xb0 a hb b vdd vss hf_clock_gen_nor2 wn=4 wp=16
+xe1 eo e vdd vss hf_clock_gen_inv wn=6 wp=12
+xa0 e b a vdd vss hf_clock_gen_nor2 wn=6 wp=24
+xb0 a hb b vdd vss hf_clock_gen_nor2 wn=8 wp=32
 
-* phase drivers, sized for edges near 60 ps into their loads (inverter_delay_tt)
-xe2 e e1 vdd vss hf_clock_gen_inv wn=10 wp=20
+* phase drivers
+xe2 e e1 vdd vss hf_clock_gen_inv wn=7 wp=14  $ weaker than its load asks, to hold the p1e to p1 gap under 80 ps at ss
 xe3 e1 p1eb vdd vss hf_clock_gen_inv wn=40 wp=80  $ 0.4 pF of early-switch gates
-xa1 a a1 vdd vss hf_clock_gen_inv wn=8 wp=16
-xa2 a1 p1 vdd vss hf_clock_gen_inv wn=16 wp=32
+xa1 a a1 vdd vss hf_clock_gen_inv wn=16 wp=32
+xa2 a1 p1 vdd vss hf_clock_gen_inv wn=24 wp=48
 xa3 a1 a2 vdd vss hf_clock_gen_inv wn=24 wp=48
 xa4 a2 p1b vdd vss hf_clock_gen_inv wn=100 wp=200  $ 1 pF of input pfet gates
-xb1 b b1 vdd vss hf_clock_gen_inv wn=4 wp=8
+xb1 b b1 vdd vss hf_clock_gen_inv wn=6 wp=12
 xb2 b1 p2 vdd vss hf_clock_gen_inv wn=16 wp=32
 xb3 b1 b2 vdd vss hf_clock_gen_inv wn=6 wp=12
 xb4 b2 p2b vdd vss hf_clock_gen_inv wn=24 wp=48
 
-* latch clock: rises with clk, falls after the next sampling edge
-xl0 c d2 plo vdd vss hf_clock_gen_nor2 wn=4 wp=16
-xl1 plo pli vdd vss hf_clock_gen_inv wn=4 wp=8
-xl2 pli plo2 vdd vss hf_clock_gen_inv wn=4 wp=8
-xl3 plo2 pl vdd vss hf_clock_gen_inv wn=12 wp=24  $ the latches run on plb; pl only leaves the cell
-xl4 pli plb1 vdd vss hf_clock_gen_inv wn=6 wp=12
-xl5 plb1 plb2 vdd vss hf_clock_gen_inv wn=20 wp=40
-xl6 plb2 plb vdd vss hf_clock_gen_inv wn=80 wp=160  $ 0.6 pF of latch tails and resets
+* latch clock
+* plb rises just after sampling and falls at the later of the rising clk edge and the
+* end of the delay from sampling. At ss the delay decides from 50 % clk duty up, so a
+* 55 % clock does not cut the preamp window there; at tt and ff the clk edge decides.
+xs0 hbuf s0 vdd vss hf_clock_gen_inv wn=1 wp=2
+xs1 s0 s1 vdd vss hf_clock_gen_inv wn=1 wp=2
+xs2 s1 s2 vdd vss hf_clock_gen_inv wn=1 wp=2
+xs3 s2 hs vdd vss hf_clock_gen_inv wn=1 wp=2
+xpldb pld pldb vdd vss hf_clock_gen_inv wn=2 wp=4
+xl0 hbuf hs pldb cb plo vdd vss hf_clock_gen_oai3 wn=12 wp=10
+xl4 plo plb1 vdd vss hf_clock_gen_inv wn=10 wp=20
+xl5 plb1 plb2 vdd vss hf_clock_gen_inv wn=36 wp=72
+xl6 plb2 plb vdd vss hf_clock_gen_inv wn=100 wp=240  $ 0.6 pF of latch tails and resets
+xl1 plb2 pli vdd vss hf_clock_gen_inv wn=10 wp=20
+xl2 pli pl vdd vss hf_clock_gen_inv wn=32 wp=64  $ the latches run on plb; pl only leaves the cell
 
-* preamp reset equals the delayed clock: track plus the settling window after sampling
-xr0 cd rb vdd vss hf_clock_gen_inv wn=6 wp=12
-xr1 rb pr vdd vss hf_clock_gen_inv wn=24 wp=48
+* preamp reset: low from the release delay until the end of hold
+xr0 hbuf prd prn vdd vss hf_clock_gen_nand2 wn=12 wp=12
+xr1 prn rb vdd vss hf_clock_gen_inv wn=16 wp=32
+xr2 rb pr vdd vss hf_clock_gen_inv wn=50 wp=100
 
 * encoder clock
 xpe c pe vdd vss hf_clock_gen_inv wn=2 wp=4
