@@ -181,7 +181,15 @@ repeat 4
     let clk_settle_ns = tclk
   end
   meas tran tpr when v(pr)=$&vhalf fall=1 from=$&tsamp
+
+  * the preamps' release kicks the output out of the band for about 0.35 ns, so the
+  * margin takes the settling reached before PR falls, or the miss if there is none
+  meas tran errpr find err at=$&tpr
   let margin = (tpr - tlast)*1e9
+  if errpr < band
+    meas tran tpre when err=$&band cross=last from=$&tsamp to=$&tpr
+    let margin = (tpr - tpre)*1e9
+  end
   if margin < pr_margin_ns
     let pr_margin_ns = margin
   end
