@@ -1,8 +1,12 @@
-comparator 1 input offset by bisection
+comparator 1 input offset, one transient successive approximation
 
-.param thr1 = -0.408
-.param x = 0
-.param tstep = 100p
+.param duty = 0.5
+.param used = 1
+.param x0 = 0
+.param first = 16m
+.param search = 1
+.param start = 6
+.param steps = 12
 
 vsup vdd 0 {vdd}
 
@@ -16,56 +20,63 @@ xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t
 * bias
 xbias vbn vbp vbpc vdd 0 hf_bias
 
-* clock, 200 MHz, sampling on the falling edge at 2.5 ns
-vclk clk_s 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
+* clock, 200 MHz, high for duty of the period, sampling on the falling edge
+vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {duty*5n - 50p} 5n)
 rclk clk_s clk 50
 xclock clk p1 p1b p1eb p2 p2b pr pl plb pe vdd 0 hf_clock_gen
-cp1 p1 0 250f
-cp1b p1b 0 250f
-cp1e p1eb 0 150f
-cp2 p2 0 100f
-cp2b p2b 0 100f
-cpr pr 0 400f
-cpl pl 0 1.2p
-cplb plb 0 1.2p
 cpe pe 0 20f
 
-* held input thr1 + x, from the track state every cycle, through 50 ohm
-.include $ROOT/circuits/hf_comparator.spice
-vinp sp 0 pwl(0 0.45 50p {0.45 + (thr1 + x)/2} 4n {0.45 + (thr1 + x)/2} 4.05n 0.45 5n 0.45) r=0 td={2.5n + tstep}
-vinn sn 0 pwl(0 0.45 50p {0.45 - (thr1 + x)/2} 4n {0.45 - (thr1 + x)/2} 4.05n 0.45 5n 0.45) r=0 td={2.5n + tstep}
-rinp sp inp 50
-rinn sn inn 50
-xcmp inp inn t1 t31 pr pl plb q qb vbp vbpc vdd 0 hf_comparator
+* gates of the comparators this deck leaves out, on pr and plb
+xload_short 0 pr 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 m={31 - used} ad=3.48 as=3.48 pd=24.58 ps=24.58
+xload_tail vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m={31 - used} ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_reset 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={4*(31 - used)} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_kick_p vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m={31 - used} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_kick_n 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={31 - used} ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-.csparam vhalf = {vdd/2}
-.save v(t1) v(t31) v(q)
+* track-and-hold at mid-scale with its common-mode loop; its output common mode is the
+* comparators' track level, sampling step and settling, and its switches load the phases
+vcm cm 0 {vcmi}
+rthp cm th_inp 50
+rthn cm th_inn 50
+xloop vcmb t16 thp thn pr vbn vbp vdd 0 hf_cm_loop
+xth th_inp th_inn thp thn p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
+cthp thp 0 3p  $ the preamp inputs, about 0.1 pF each, estimate
+cthn thn 0 3p  $ the preamp inputs, about 0.1 pF each, estimate
+bthcm thcm 0 v = (v(thp) + v(thn))/2
+
+* comparator 1, held at T1 - T31 + x
+.include $ROOT/circuits/hf_comparator.spice
+bdif1 dif1_s 0 v = v(p2)/v(vdd)*(v(t1) - v(t31) + v(x1))
+rdif1 dif1_s dif1 250
+cdif1 dif1 0 1p
+bdrv1p drv1p 0 v = v(thcm) + v(dif1)/2
+bdrv1n drv1n 0 v = v(thcm) - v(dif1)/2
+rin1p drv1p in1p 50
+rin1n drv1n in1n 50
+xcmp1 in1p in1n t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
+cq1 q1 0 20f
+cqb1 qb1 0 20f
+
+* successive approximation: 1.5 ns after each latch clock edge from cycle start on, x moves by
+* the step against the decision and the step halves, in 0.5 ns windows of a 1 F integrator
+vupdate update 0 pulse(0 {search} {start*5n + 1.5n} 20p 20p 480p 5n)
+vx1_start x1_start 0 {x0}
+rx1 x1_start x1 1e12
+cx1 x1 0 1
+vm1_start m1_start 0 {first}
+rm1 m1_start m1 1e12
+cm1 m1 0 1
+bx1 0 x1 i = v(update)*2.7726e9*v(m1)*(v(q1) > v(vdd)/2 ? -1 : 1)
+bm1 m1 0 i = v(update)*1.3863e9*v(m1)
+
+.csparam tstop = {(start + steps)*5n + 2.1n}
+.save v(x1) v(q1) v(plb)
 
 .control
-op
-let thr = v(t1) - v(t31)
-set thr1 = $&thr
-
-* ten halvings of +-20 mV, ten cycles each, decision read in the tenth
-* two cycles from the operating point leave mismatched samples up to 1.1 mV off the
-* staircase, which the tenth cycle brings within 0.2 mV
-set lo = -0.02
-set hi = 0.02
-foreach step 1 2 3 4 5 6 7 8 9 10
-  let mid = ($lo + $hi)/2
-  set mid = $&mid
-  alterparam thr1 = $thr1
-  alterparam x = $mid
-  reset
-  tran 5p 52.5n
-  meas tran qread find v(q) at=52.4n
-  if qread > vhalf
-    set hi = $mid
-  else
-    set lo = $mid
-  end
-end
-let offset_mv = ($lo + $hi)/2*1e3
+tran 10p $&tstop
+let tread = $&tstop - 50p
+meas tran xfinal find v(x1) at=tread
+let offset_mv = xfinal*1e3
 echo "offset_mv = $&offset_mv"
 .endc
 .end

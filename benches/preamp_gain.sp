@@ -1,10 +1,13 @@
-preamp gain, low-side margin and settling at comparators 1 and 31
+preamp gain, common mode and thresholds at comparators 1 and 31
 
+.param duty = 0.5
+.param used = 6
 .param od = 8m
-.param thr1 = -0.408
-.param thr31 = 0.408
-.param tstep = 100p
-.param ttrack = 4n
+.param x0 = 0
+.param first = 16m
+.param search = 1
+.param start = 6
+.param steps = 12
 
 vsup vdd 0 {vdd}
 
@@ -18,56 +21,141 @@ xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t
 * bias
 xbias vbn vbp vbpc vdd 0 hf_bias
 
-* clock, 200 MHz, sampling on the falling edge at 2.5 ns
-vclk clk_s 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
+* clock, 200 MHz, high for duty of the period, sampling on the falling edge
+vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {duty*5n - 50p} 5n)
 rclk clk_s clk 50
 xclock clk p1 p1b p1eb p2 p2b pr pl plb pe vdd 0 hf_clock_gen
-cp1 p1 0 250f
-cp1b p1b 0 250f
-cp1e p1eb 0 150f
-cp2 p2 0 100f
-cp2b p2b 0 100f
-cpr pr 0 400f
-cpl pl 0 1.2p
-cplb plb 0 1.2p
 cpe pe 0 20f
 
-* static copies for gain and margin, preamp released, latch in reset
+* gates of the comparators this deck leaves out, on pr and plb
+xload_short 0 pr 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 m={31 - used} ad=3.48 as=3.48 pd=24.58 ps=24.58
+xload_tail vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m={31 - used} ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_reset 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={4*(31 - used)} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_kick_p vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m={31 - used} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_kick_n 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={31 - used} ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* track-and-hold at mid-scale with its common-mode loop; its output common mode is the
+* comparators' track level, sampling step and settling, and its switches load the phases
+vcm cm 0 {vcmi}
+rthp cm th_inp 50
+rthn cm th_inn 50
+xloop vcmb t16 thp thn pr vbn vbp vdd 0 hf_cm_loop
+xth th_inp th_inn thp thn p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
+cthp thp 0 3p  $ the preamp inputs, about 0.1 pF each, estimate
+cthn thn 0 3p  $ the preamp inputs, about 0.1 pF each, estimate
+bthcm thcm 0 v = (v(thp) + v(thn))/2
+
+* static copies for gain, margin and time constant, preamp released, latch in reset
 vdc1p dc1p_s 0 0.45
 vdc1n dc1n_s 0 0.45
 rdc1p dc1p_s dc1p 50
 rdc1n dc1n_s dc1n 50
 xdc1 dc1p dc1n t1 t31 dc1_op dc1_on 0 vbp vbpc vdd 0 hf_preamp
 xdc1_latch dc1_op dc1_on 0 vdd dc1_lp dc1_ln vdd 0 hf_latch
-vdc31p dc31p_s 0 dc 0.45 pulse(0.45 0.45 12n 10p 10p 30n 60n)
-vdc31n dc31n_s 0 dc 0.45 pulse(0.45 0.45 12n 10p 10p 30n 60n)
+cdc1p dc1_op 0 5f
+cdc1n dc1_on 0 5f
+vdc31p dc31p_s 0 dc 0.45 pulse(0.45 0.45 12n 10p 10p 30n 200n)
+vdc31n dc31n_s 0 dc 0.45 pulse(0.45 0.45 12n 10p 10p 30n 200n)
 rdc31p dc31p_s dc31p 50
 rdc31n dc31n_s dc31n 50
 xdc31 dc31p dc31n t31 t1 dc31_op dc31_on 0 vbp vbpc vdd 0 hf_preamp
 xdc31_latch dc31_op dc31_on 0 vdd dc31_lp dc31_ln vdd 0 hf_latch
+cdc31p dc31_op 0 5f
+cdc31n dc31_on 0 5f
 
-* held inputs that start every hold from the track state (0.45 V a side) and
-* settle through 250 ohm and 1 pF like the track-and-hold, 8 mV on the side
-* away from the track state
+* clocked copies, od above and below the thresholds of comparators 1 and 31 found below
 .include $ROOT/circuits/hf_comparator.spice
-v1p s1p 0 pwl(0 0.45 50p {0.45 + (thr1 - od)/2} {ttrack} {0.45 + (thr1 - od)/2} {ttrack + 50p} 0.45 5n 0.45) r=0 td={2.5n + tstep}
-v1n s1n 0 pwl(0 0.45 50p {0.45 - (thr1 - od)/2} {ttrack} {0.45 - (thr1 - od)/2} {ttrack + 50p} 0.45 5n 0.45) r=0 td={2.5n + tstep}
-r1p s1p in1p 250
-r1n s1n in1n 250
-c1p in1p 0 1p
-c1n in1n 0 1p
-xcmp1 in1p in1n t1 t31 pr pl plb q1 q1b vbp vbpc vdd 0 hf_comparator
-v31p s31p 0 pwl(0 0.45 50p {0.45 + (thr31 + od)/2} {ttrack} {0.45 + (thr31 + od)/2} {ttrack + 50p} 0.45 5n 0.45) r=0 td={2.5n + tstep}
-v31n s31n 0 pwl(0 0.45 50p {0.45 - (thr31 + od)/2} {ttrack} {0.45 - (thr31 + od)/2} {ttrack + 50p} 0.45 5n 0.45) r=0 td={2.5n + tstep}
-r31p s31p in31p 250
-r31n s31n in31n 250
-c31p in31p 0 1p
-c31n in31n 0 1p
-xcmp31 in31p in31n t31 t1 pr pl plb q31 q31b vbp vbpc vdd 0 hf_comparator
+bdif1 dif1_s 0 v = v(p2)/v(vdd)*(v(t1) - v(t31) + v(x5) + {od})
+rdif1 dif1_s dif1 250
+cdif1 dif1 0 1p
+bdrv1p drv1p 0 v = v(thcm) + v(dif1)/2
+bdrv1n drv1n 0 v = v(thcm) - v(dif1)/2
+rin1p drv1p in1p 50
+rin1n drv1n in1n 50
+xcmp1 in1p in1n t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
+cq1 q1 0 20f
+cqb1 qb1 0 20f
+
+bdif2 dif2_s 0 v = v(p2)/v(vdd)*(v(t1) - v(t31) + v(x5) - {od})
+rdif2 dif2_s dif2 250
+cdif2 dif2 0 1p
+bdrv2p drv2p 0 v = v(thcm) + v(dif2)/2
+bdrv2n drv2n 0 v = v(thcm) - v(dif2)/2
+rin2p drv2p in2p 50
+rin2n drv2n in2n 50
+xcmp2 in2p in2n t1 t31 pr pl plb q2 qb2 vbp vbpc vdd 0 hf_comparator
+cq2 q2 0 20f
+cqb2 qb2 0 20f
+
+bdif3 dif3_s 0 v = v(p2)/v(vdd)*(v(t31) - v(t1) + v(x6) + {od})
+rdif3 dif3_s dif3 250
+cdif3 dif3 0 1p
+bdrv3p drv3p 0 v = v(thcm) + v(dif3)/2
+bdrv3n drv3n 0 v = v(thcm) - v(dif3)/2
+rin3p drv3p in3p 50
+rin3n drv3n in3n 50
+xcmp3 in3p in3n t31 t1 pr pl plb q3 qb3 vbp vbpc vdd 0 hf_comparator
+cq3 q3 0 20f
+cqb3 qb3 0 20f
+
+bdif4 dif4_s 0 v = v(p2)/v(vdd)*(v(t31) - v(t1) + v(x6) - {od})
+rdif4 dif4_s dif4 250
+cdif4 dif4 0 1p
+bdrv4p drv4p 0 v = v(thcm) + v(dif4)/2
+bdrv4n drv4n 0 v = v(thcm) - v(dif4)/2
+rin4p drv4p in4p 50
+rin4n drv4n in4n 50
+xcmp4 in4p in4n t31 t1 pr pl plb q4 qb4 vbp vbpc vdd 0 hf_comparator
+cq4 q4 0 20f
+cqb4 qb4 0 20f
+
+* thresholds of comparators 1 and 31, found as in comparator_offset
+bdif5 dif5_s 0 v = v(p2)/v(vdd)*(v(t1) - v(t31) + v(x5))
+rdif5 dif5_s dif5 250
+cdif5 dif5 0 1p
+bdrv5p drv5p 0 v = v(thcm) + v(dif5)/2
+bdrv5n drv5n 0 v = v(thcm) - v(dif5)/2
+rin5p drv5p in5p 50
+rin5n drv5n in5n 50
+xcmp5 in5p in5n t1 t31 pr pl plb q5 qb5 vbp vbpc vdd 0 hf_comparator
+cq5 q5 0 20f
+cqb5 qb5 0 20f
+
+bdif6 dif6_s 0 v = v(p2)/v(vdd)*(v(t31) - v(t1) + v(x6))
+rdif6 dif6_s dif6 250
+cdif6 dif6 0 1p
+bdrv6p drv6p 0 v = v(thcm) + v(dif6)/2
+bdrv6n drv6n 0 v = v(thcm) - v(dif6)/2
+rin6p drv6p in6p 50
+rin6n drv6n in6n 50
+xcmp6 in6p in6n t31 t1 pr pl plb q6 qb6 vbp vbpc vdd 0 hf_comparator
+cq6 q6 0 20f
+cqb6 qb6 0 20f
+
+vupdate update 0 pulse(0 {search} {start*5n + 1.5n} 20p 20p 480p 5n)
+vx5_start x5_start 0 {x0}
+rx5 x5_start x5 1e12
+cx5 x5 0 1
+vm5_start m5_start 0 {first}
+rm5 m5_start m5 1e12
+cm5 m5 0 1
+bx5 0 x5 i = v(update)*2.7726e9*v(m5)*(v(q5) > v(vdd)/2 ? -1 : 1)
+bm5 m5 0 i = v(update)*1.3863e9*v(m5)
+vx6_start x6_start 0 {x0}
+rx6 x6_start x6 1e12
+cx6 x6 0 1
+vm6_start m6_start 0 {first}
+rm6 m6_start m6 1e12
+cm6 m6 0 1
+bx6 0 x6 i = v(update)*2.7726e9*v(m6)*(v(q6) > v(vdd)/2 ? -1 : 1)
+bm6 m6 0 i = v(update)*1.3863e9*v(m6)
 
 .csparam vhalf = {vdd/2}
 .csparam od = {od}
-.save v(t1) v(t31) v(pr) v(pl) v(q1) v(q31) v(xcmp1.pre_p) v(xcmp1.pre_n) v(xcmp31.pre_p) v(xcmp31.pre_n)
+.csparam start = {start}
+.csparam tstop = {(start + steps)*5n + 2.1n}
+.save v(t1) v(t16) v(t17) v(t31) v(pr) v(plb) v(q1) v(q2) v(q3) v(q4) v(x5) v(x6)
++ v(xcmp1.pre_p) v(xcmp1.pre_n) v(xcmp2.pre_p) v(xcmp2.pre_n) v(xcmp3.pre_p) v(xcmp3.pre_n) v(xcmp4.pre_p) v(xcmp4.pre_n)
 + v(dc1_op) v(dc1_on) v(dc31_op) v(dc31_on) v(xdc1.tail_a) v(xdc31.tail_b)
 
 .control
@@ -78,7 +166,7 @@ set thr1 = $&thr
 let thr = v(t31) - v(t1)
 set thr31 = $&thr
 
-* dc gain over +-od/2 about each threshold, margin at the threshold
+* static gain over +-od/2 about each threshold, margin and common mode at the threshold
 foreach x -0.5 0.5 0
   let a = $thr1 + $x*od
   let ap = 0.45 + a/2
@@ -100,9 +188,13 @@ let m = v(xdc1.tail_a) - max(v(dc1_op), v(dc1_on))
 set margin1 = $&m
 let m = v(xdc31.tail_b) - max(v(dc31_op), v(dc31_on))
 set margin31 = $&m
+let c = (v(dc1_op) + v(dc1_on))/2
+set cm1 = $&c
+let c = (v(dc31_op) + v(dc31_on))/2
+set cm31 = $&c
 
-* settled outputs at the held values of the transient
-let a = $thr1 - od
+* settled outputs at od above the thresholds
+let a = $thr1 + od
 let ap = 0.45 + a/2
 let an = 0.45 - a/2
 alter vdc1p dc = ap
@@ -118,11 +210,7 @@ set settled1 = $&d
 let d = v(dc31_op) - v(dc31_on)
 set settled31 = $&d
 
-* four cycles stepping from the track state; the static copy at 31 takes a
-* step of 2 od at 12 ns for the output time constant
-alterparam thr1 = $thr1
-alterparam thr31 = $thr31
-reset
+* transient; the static copy at 31 takes a step of 2 od at 12 ns for its time constant
 let a = $thr31 - od
 let lop = 0.45 + a/2
 let lon = 0.45 - a/2
@@ -133,43 +221,89 @@ set lop = $&lop
 set lon = $&lon
 set hip = $&hip
 set hin = $&hin
-alter @vdc31p[pulse] = [ $lop $hip 12n 10p 10p 30n 60n ]
-alter @vdc31n[pulse] = [ $lon $hin 12n 10p 10p 30n 60n ]
-tran 5p 23n
+alter @vdc31p[pulse] = [ $lop $hip 12n 10p 10p 30n 200n ]
+alter @vdc31n[pulse] = [ $lon $hin 12n 10p 10p 30n 200n ]
+tran 10p $&tstop
 let gain_k1 = ($d1_0.5 - $d1_-0.5)/od
 let gain_k31 = ($d31_0.5 - $d31_-0.5)/od
 let margin_k1_v = $margin1
 let margin_k31_v = $margin31
-let dp1 = v(xcmp1.pre_p) - v(xcmp1.pre_n)
-let dp31 = v(xcmp31.pre_p) - v(xcmp31.pre_n)
-let frac1 = 10
-let frac31 = 10
+
+* clocked figures at each falling plb (the latch clock at the latches) once the search has settled
+let up1 = v(xcmp1.pre_p) - v(xcmp1.pre_n)
+let dn1 = v(xcmp2.pre_p) - v(xcmp2.pre_n)
+let up31 = v(xcmp3.pre_p) - v(xcmp3.pre_n)
+let dn31 = v(xcmp4.pre_p) - v(xcmp4.pre_n)
+let cmc1 = (v(xcmp1.pre_p) + v(xcmp1.pre_n) + v(xcmp2.pre_p) + v(xcmp2.pre_n))/4
+let cmc31 = (v(xcmp3.pre_p) + v(xcmp3.pre_n) + v(xcmp4.pre_p) + v(xcmp4.pre_n))/4
+let g1 = 100
+let g31 = 100
+let s1 = 0
+let s31 = 0
 let wrong = 0
-* the clock starts high, so the first pl edge comes before any sample
-foreach cycle 1 2 3 4
-  let next = $cycle + 1
-  meas tran tpl when v(pl)=$&vhalf rise=$&next
-  meas tran tprel when v(pr)=$&vhalf fall=$cycle
-  meas tran atpl1 find dp1 at=$&tpl
-  meas tran atpl31 find dp31 at=$&tpl
-  let f1 = atpl1/$settled1
-  let f31 = atpl31/$settled31
-  if f1 < frac1
-    let frac1 = f1
+let cycle = start + 8
+while cycle < start + 12
+  let edge = cycle + 1
+  meas tran tplb when v(plb)=$&vhalf fall=$&edge
+  meas tran tprel when v(pr)=$&vhalf fall=$&cycle
+  meas tran a1 find up1 at=$&tplb
+  meas tran b1 find dn1 at=$&tplb
+  meas tran a31 find up31 at=$&tplb
+  meas tran b31 find dn31 at=$&tplb
+  meas tran c1 find cmc1 at=$&tplb
+  meas tran c31 find cmc31 at=$&tplb
+  let g = (a1 - b1)/(2*od)
+  if g < g1
+    let g1 = g
   end
-  if f31 < frac31
-    let frac31 = f31
+  let g = (a31 - b31)/(2*od)
+  if g < g31
+    let g31 = g
   end
-  let tread = tpl + 2n
-  meas tran qv1 find v(q1) at=$&tread
-  meas tran qv31 find v(q31) at=$&tread
-  if qv1 > vhalf
+  if abs(c1 - $cm1) > s1
+    let s1 = abs(c1 - $cm1)
+  end
+  if abs(c31 - $cm31) > s31
+    let s31 = abs(c31 - $cm31)
+  end
+  let tread = tplb + 2n
+  meas tran qa1 find v(q1) at=$&tread
+  meas tran qb1 find v(q2) at=$&tread
+  meas tran qa31 find v(q3) at=$&tread
+  meas tran qb31 find v(q4) at=$&tread
+  if qa1 < vhalf
     let wrong = wrong + 1
   end
-  if qv31 < vhalf
+  if qb1 > vhalf
     let wrong = wrong + 1
   end
+  if qa31 < vhalf
+    let wrong = wrong + 1
+  end
+  if qb31 > vhalf
+    let wrong = wrong + 1
+  end
+  let cycle = cycle + 1
 end
+let clocked_gain_k1 = g1
+let clocked_gain_k31 = g31
+let edge_cm_shift_k1_v = s1
+let edge_cm_shift_k31_v = s31
+let pl_fraction_k1 = g1/gain_k1
+let pl_fraction_k31 = g31/gain_k31
+let wrong_decisions = wrong
+let pr_to_pl_ns = (tplb - tprel)*1e9
+
+* thresholds against T(k) - T(32-k), in held LSB (twice an inner segment)
+let tread = $&tstop - 50p
+meas tran x1 find v(x5) at=tread
+meas tran x31 find v(x6) at=tread
+meas tran seg find v(t17) at=tread
+meas tran seg0 find v(t16) at=tread
+let lsb = 2*(seg - seg0)
+let threshold_k1_lsb = x1/lsb
+let threshold_k31_lsb = x31/lsb
+let threshold_error_lsb = max(abs(threshold_k1_lsb), abs(threshold_k31_lsb))
 
 * output time constant of the static copy
 let dstep = v(dc31_op) - v(dc31_on)
@@ -177,18 +311,23 @@ meas tran dstart find dstep at=11.9n
 let d63 = dstart + 0.632*($settled31 - dstart)
 meas tran t63 when dstep=$&d63 rise=1 td=12n
 let preamp_tau_ns = (t63 - 12n)*1e9
-let pl_fraction_k1 = frac1
-let pl_fraction_k31 = frac31
-let wrong_decisions = wrong
-let pr_to_pl_ns = (tpl - tprel)*1e9
 echo "gain_k1 = $&gain_k1"
 echo "gain_k31 = $&gain_k31"
 echo "margin_k1_v = $&margin_k1_v"
 echo "margin_k31_v = $&margin_k31_v"
+echo "static_cm_k1_v = $cm1"
+echo "static_cm_k31_v = $cm31"
+echo "clocked_gain_k1 = $&clocked_gain_k1"
+echo "clocked_gain_k31 = $&clocked_gain_k31"
+echo "edge_cm_shift_k1_v = $&edge_cm_shift_k1_v"
+echo "edge_cm_shift_k31_v = $&edge_cm_shift_k31_v"
 echo "pl_fraction_k1 = $&pl_fraction_k1"
 echo "pl_fraction_k31 = $&pl_fraction_k31"
 echo "wrong_decisions = $&wrong_decisions"
-echo "preamp_tau_ns = $&preamp_tau_ns"
 echo "pr_to_pl_ns = $&pr_to_pl_ns"
+echo "threshold_k1_lsb = $&threshold_k1_lsb"
+echo "threshold_k31_lsb = $&threshold_k31_lsb"
+echo "threshold_error_lsb = $&threshold_error_lsb"
+echo "preamp_tau_ns = $&preamp_tau_ns"
 .endc
 .end

@@ -9,12 +9,14 @@ xtail_b_src tail_b_c vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=5 ad=1.16 a
 xtail_b_cas tail_b vbpc tail_b_c vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pair a, inp against refp
-xpair_a1 outn inp tail_a vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ 40 um^2 for 1.7 mV of Vt sigma; 0.31 uA/um, gm/ID 15 (simulated op, tt)
-xpair_a2 outp refp tail_a vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* drawn as eight 10 um fingers with shared drains, which halves the output junction and lets
+* the gain at the latch edge reach 2 at ss and 55 % duty (preamp_gain.clocked_gain)
+xpair_a1 outn inp tail_a vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=11.6 as=23.2 pd=82.3 ps=160.58  $ 40 um^2 for 1.7 mV of Vt sigma; 0.31 uA/um, gm/ID 15 (simulated op, tt)
+xpair_a2 outp refp tail_a vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=11.6 as=23.2 pd=82.3 ps=160.58
 
 * pair b, refn against inn
-xpair_b1 outn refn tail_b vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xpair_b2 outp inn tail_b vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xpair_b1 outn refn tail_b vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=11.6 as=23.2 pd=82.3 ps=160.58
+xpair_b2 outp inn tail_b vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=11.6 as=23.2 pd=82.3 ps=160.58
 
 * sink reference, one 10 uA unit
 xref_src ref_c vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -41,10 +43,6 @@ xcross_p outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1.25 ad=0.58 as=0.5
 xcross_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output short while pr is high
-xshort outp pr outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ under 2 mV left after 1 ns of pr, small enough that its charge stays common mode
-
-* output wires to the latch
-cwire_p outp vss 5f  $ wire estimate
-cwire_n outn vss 5f  $ wire estimate
+xshort outp pr outn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 3.8 mV left across comparator 31 in track at ff, against 24 mV from the first 2/0.15 (simulated)
 
 .ends
