@@ -2,8 +2,13 @@ comparator decision time at 8 mV, comparators 1, 16 and 31
 
 .param duty = 0.5
 .param used = 3
+.param th_gain = 0.85
 .param od = 8m
-.param start = 8
+.param x0 = 0
+.param first = 16m
+.param search = 1
+.param start = 6
+.param steps = 12
 .param cycles = 4
 
 vsup vdd 0 {vdd}
@@ -31,72 +36,97 @@ xload_reset 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={4*(31 - used)} ad=0.
 xload_kick_p vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m={31 - used} ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_kick_n 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={31 - used} ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* track-and-hold at mid-scale with its common-mode loop; its output common mode is the
-* comparators' track level, sampling step and settling, and its switches load the phases
-vcm cm 0 {vcmi}
-rthp cm th_inp 50
-rthn cm th_inn 50
-xloop vcmb t16 thp thn pr vbn vbp vdd 0 hf_cm_loop
-xth th_inp th_inn thp thn p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
-cthp thp 0 3p  $ the preamp inputs, about 0.1 pF each, estimate
-cthn thn 0 3p  $ the preamp inputs, about 0.1 pF each, estimate
-bthcm thcm 0 v = (v(thp) + v(thn))/2
+* every comparator sits on its own track-and-hold, so that it sees the T/H's track level,
+* sampling step and settling; the first T/H's common-mode loop sets vcmb for all of them,
+* and the capacitors stand for the other preamps on the T/H outputs (about 0.1 pF each)
+xloop vcmb t16 th1p th1n pr vbn vbp vdd 0 hf_cm_loop
 
-* overdrive sign, alternating at every sampling edge
-valt alt 0 pulse(-1 1 {duty*5n} 20p 20p {5n - 20p} 10n)
+* the other T/Hs switch on copies of the phases, so the clock drives one T/H as in the converter
+bp1c p1c 0 v = v(p1)
+bp1bc p1bc 0 v = v(p1b)
+bp1ebc p1ebc 0 v = v(p1eb)
+bp2c p2c 0 v = v(p2)
+bp2bc p2bc 0 v = v(p2b)
 
-* p2 delayed by 0.5 ns (at half amplitude), for the reversal after hold
-bp2 p2_s 0 v = v(p2)
-rp2 p2_s p2_line 50
-tp2 p2_line 0 p2d 0 z0=50 td=0.5n
-rp2d p2d 0 50
+* each comparator's threshold is found first, as in comparator_offset, because the T/H's gain
+* moves the held value away from T(k) - T(32-k) by up to 13 mV at comparators 1 and 31 (ff)
+vupdate_train update_train 0 pulse(0 {search} {start*5n + 1.5n} 20p 20p 480p 5n)
+bupdate update 0 v = v(update_train)*(time < {(start + steps)*5n} ? 1 : 0)
 
-* each hold takes od of the alternating sign about T(k) - T(32-k), and the overdrive
-* reverses for 0.5 ns when p2 falls, before the track state returns
+* then od of alternating sign about it; the sign changes 1 ns after each rising CLK edge, while
+* the T/Hs hold, so each comparator's input reverses as soon as its T/H tracks after p2 falls
+valt alt_train 0 pulse(-1 1 1n 20p 20p {5n - 20p} 10n)
+balt alt 0 v = v(alt_train)*(time > {(start + steps)*5n + 1n} ? 1 : 0)
+
 .include $ROOT/circuits/hf_comparator.spice
-bdif1 dif1_s 0 v = (v(p2)*(v(t1) - v(t31) + v(alt)*{od}) + max(2*v(p2d) - v(p2), 0)*(v(t1) - v(t31) - v(alt)*{od}))/v(vdd)
-rdif1 dif1_s dif1 250
-cdif1 dif1 0 1p
-bdrv1p drv1p 0 v = v(thcm) + v(dif1)/2
-bdrv1n drv1n 0 v = v(thcm) - v(dif1)/2
-rin1p drv1p in1p 50
-rin1n drv1n in1n 50
-xcmp1 in1p in1n t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
+bin1p in1p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x1) + v(alt)*{od})/(2*{th_gain})
+bin1n in1n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x1) + v(alt)*{od})/(2*{th_gain})
+rin1p in1p_s in1p 50
+rin1n in1n_s in1n 50
+xth1 in1p in1n th1p th1n p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
+cth1p th1p 0 3p
+cth1n th1n 0 3p
+xcmp1 th1n th1p t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
 cq1 q1 0 20f
 cqb1 qb1 0 20f
+vx1_start x1_start 0 {x0}
+rx1 x1_start x1 1e12
+cx1 x1 0 1
+vm1_start m1_start 0 {first}
+rm1 m1_start m1 1e12
+cm1 m1 0 1
+bx1 0 x1 i = v(update)*2.7726e9*v(m1)*(v(q1) > v(vdd)/2 ? -1 : 1)
+bm1 m1 0 i = v(update)*1.3863e9*v(m1)
 
-bdif16 dif16_s 0 v = (v(p2)*(0 + v(alt)*{od}) + max(2*v(p2d) - v(p2), 0)*(0 - v(alt)*{od}))/v(vdd)
-rdif16 dif16_s dif16 250
-cdif16 dif16 0 1p
-bdrv16p drv16p 0 v = v(thcm) + v(dif16)/2
-bdrv16n drv16n 0 v = v(thcm) - v(dif16)/2
-rin16p drv16p in16p 50
-rin16n drv16n in16n 50
-xcmp16 in16p in16n t16 t16 pr pl plb q16 qb16 vbp vbpc vdd 0 hf_comparator
+bin16p in16p_s 0 v = {vcmi} + (0 + v(x16) + v(alt)*{od})/(2*{th_gain})
+bin16n in16n_s 0 v = {vcmi} - (0 + v(x16) + v(alt)*{od})/(2*{th_gain})
+rin16p in16p_s in16p 50
+rin16n in16n_s in16n 50
+xth16 in16p in16n th16p th16n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
+cth16p th16p 0 3p
+cth16n th16n 0 3p
+xcmp16 th16n th16p t16 t16 pr pl plb q16 qb16 vbp vbpc vdd 0 hf_comparator
 cq16 q16 0 20f
 cqb16 qb16 0 20f
+vx16_start x16_start 0 {x0}
+rx16 x16_start x16 1e12
+cx16 x16 0 1
+vm16_start m16_start 0 {first}
+rm16 m16_start m16 1e12
+cm16 m16 0 1
+bx16 0 x16 i = v(update)*2.7726e9*v(m16)*(v(q16) > v(vdd)/2 ? -1 : 1)
+bm16 m16 0 i = v(update)*1.3863e9*v(m16)
 
-bdif31 dif31_s 0 v = (v(p2)*(v(t31) - v(t1) + v(alt)*{od}) + max(2*v(p2d) - v(p2), 0)*(v(t31) - v(t1) - v(alt)*{od}))/v(vdd)
-rdif31 dif31_s dif31 250
-cdif31 dif31 0 1p
-bdrv31p drv31p 0 v = v(thcm) + v(dif31)/2
-bdrv31n drv31n 0 v = v(thcm) - v(dif31)/2
-rin31p drv31p in31p 50
-rin31n drv31n in31n 50
-xcmp31 in31p in31n t31 t1 pr pl plb q31 qb31 vbp vbpc vdd 0 hf_comparator
+bin31p in31p_s 0 v = {vcmi} + (v(t31) - v(t1) + v(x31) + v(alt)*{od})/(2*{th_gain})
+bin31n in31n_s 0 v = {vcmi} - (v(t31) - v(t1) + v(x31) + v(alt)*{od})/(2*{th_gain})
+rin31p in31p_s in31p 50
+rin31n in31n_s in31n 50
+xth31 in31p in31n th31p th31n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
+cth31p th31p 0 3p
+cth31n th31n 0 3p
+xcmp31 th31n th31p t31 t1 pr pl plb q31 qb31 vbp vbpc vdd 0 hf_comparator
 cq31 q31 0 20f
 cqb31 qb31 0 20f
+vx31_start x31_start 0 {x0}
+rx31 x31_start x31 1e12
+cx31 x31 0 1
+vm31_start m31_start 0 {first}
+rm31 m31_start m31 1e12
+cm31 m31 0 1
+bx31 0 x31 i = v(update)*2.7726e9*v(m31)*(v(q31) > v(vdd)/2 ? -1 : 1)
+bm31 m31 0 i = v(update)*1.3863e9*v(m31)
 
 .csparam vhalf = {vdd/2}
-.csparam start = {start}
+.csparam start = {start + steps + 2}
 .csparam cycles = {cycles}
-.csparam tstop = {(start + cycles)*5n + 2.5n}
+.csparam tstop = {(start + steps + 2 + cycles)*5n + 2.5n}
 .save v(alt) v(p2) v(plb) v(q1) v(q16) v(q31)
 
 .control
 tran 10p $&tstop
 
-* every latch figure is timed from plb falling at the latches
+* every latch figure is timed from plb falling at the latches, from the second cycle of
+* alternating sign on, because the first may not toggle the SR latches
 let worst = 0
 let errors = 0
 let margin = 1
@@ -105,7 +135,8 @@ while cycle < start + cycles
   let edge = cycle + 1
   meas tran tplb when v(plb)=$&vhalf fall=$&edge
   meas tran tp2fall when v(p2)=$&vhalf fall=1 td=$&tplb
-  meas tran sign find v(alt) at=$&tplb
+  let tsampled = tplb - 2n
+  meas tran sign find v(alt) at=$&tsampled
   let tread = tplb + 2n
   foreach k 1 16 31
     meas tran tq when v(q$k)=$&vhalf cross=1 td=$&tplb

@@ -2,6 +2,7 @@ comparator 1 input offset, one transient successive approximation
 
 .param duty = 0.5
 .param used = 1
+.param th_gain = 0.85
 .param x0 = 0
 .param first = 16m
 .param search = 1
@@ -33,27 +34,21 @@ xload_reset 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={4*(31 - used)} ad=0.
 xload_kick_p vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m={31 - used} ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_kick_n 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={31 - used} ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* track-and-hold at mid-scale with its common-mode loop; its output common mode is the
-* comparators' track level, sampling step and settling, and its switches load the phases
-vcm cm 0 {vcmi}
-rthp cm th_inp 50
-rthn cm th_inn 50
-xloop vcmb t16 thp thn pr vbn vbp vdd 0 hf_cm_loop
-xth th_inp th_inn thp thn p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
-cthp thp 0 3p  $ the preamp inputs, about 0.1 pF each, estimate
-cthn thn 0 3p  $ the preamp inputs, about 0.1 pF each, estimate
-bthcm thcm 0 v = (v(thp) + v(thn))/2
+* every comparator sits on its own track-and-hold, so that it sees the T/H's track level,
+* sampling step and settling; the first T/H's common-mode loop sets vcmb for all of them,
+* and the capacitors stand for the other preamps on the T/H outputs (about 0.1 pF each)
+xloop vcmb t16 th1p th1n pr vbn vbp vdd 0 hf_cm_loop
 
-* comparator 1, held at T1 - T31 + x
+* comparator 1, its T/H's input at (T1 - T31 + x)/0.85
 .include $ROOT/circuits/hf_comparator.spice
-bdif1 dif1_s 0 v = v(p2)/v(vdd)*(v(t1) - v(t31) + v(x1))
-rdif1 dif1_s dif1 250
-cdif1 dif1 0 1p
-bdrv1p drv1p 0 v = v(thcm) + v(dif1)/2
-bdrv1n drv1n 0 v = v(thcm) - v(dif1)/2
-rin1p drv1p in1p 50
-rin1n drv1n in1n 50
-xcmp1 in1p in1n t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
+bin1p in1p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x1))/(2*{th_gain})
+bin1n in1n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x1))/(2*{th_gain})
+rin1p in1p_s in1p 50
+rin1n in1n_s in1n 50
+xth1 in1p in1n th1p th1n p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
+cth1p th1p 0 3p
+cth1n th1n 0 3p
+xcmp1 th1n th1p t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
 cq1 q1 0 20f
 cqb1 qb1 0 20f
 
@@ -69,14 +64,19 @@ cm1 m1 0 1
 bx1 0 x1 i = v(update)*2.7726e9*v(m1)*(v(q1) > v(vdd)/2 ? -1 : 1)
 bm1 m1 0 i = v(update)*1.3863e9*v(m1)
 
+.csparam vhalf = {vdd/2}
+.csparam last = {start + steps + 1}
 .csparam tstop = {(start + steps)*5n + 2.1n}
-.save v(x1) v(q1) v(plb)
+.save v(th1p) v(th1n) v(t1) v(t31) v(plb)
 
 .control
 tran 10p $&tstop
-let tread = $&tstop - 50p
-meas tran xfinal find v(x1) at=tread
-let offset_mv = xfinal*1e3
+
+* offset: the comparator's input at the last latch clock edge, less T1 - T31
+meas tran tplb when v(plb)=$&vhalf fall=$&last
+let din = v(th1n) - v(th1p) - v(t1) + v(t31)
+meas tran dedge find din at=tplb
+let offset_mv = dedge*1e3
 echo "offset_mv = $&offset_mv"
 .endc
 .end

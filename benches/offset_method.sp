@@ -2,14 +2,14 @@ checks of the offset measurement at comparator 1
 
 .param duty = 0.5
 .param used = 1
+.param th_gain = 0.85
 .param x0 = 0
 .param first = 16m
 .param search = 1
 .param start = 6
 .param steps = 12
 .param plant = 0
-.param drive_th = 0
-.param th_gain = 0.85
+.param loaded = 0
 
 vsup vdd 0 {vdd}
 
@@ -36,33 +36,74 @@ xload_reset 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={4*(31 - used)} ad=0.
 xload_kick_p vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m={31 - used} ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_kick_n 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={31 - used} ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* track-and-hold with its common-mode loop, at mid-scale unless it drives the comparator; its output common mode is the
-* comparators' track level, sampling step and settling, and its switches load the phases
-bthp th_sp 0 v = {vcmi} + {drive_th}*(v(t1) - v(t31) + v(x1))/(2*{th_gain})
-bthn th_sn 0 v = {vcmi} - {drive_th}*(v(t1) - v(t31) + v(x1))/(2*{th_gain})
-rthp th_sp th_inp 50
-rthn th_sn th_inn 50
-xloop vcmb t16 thp thn pr vbn vbp vdd 0 hf_cm_loop
-xth th_inp th_inn thp thn p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
-cthp thp 0 3p  $ the preamp inputs, about 0.1 pF each, estimate
-cthn thn 0 3p  $ the preamp inputs, about 0.1 pF each, estimate
-bthcm thcm 0 v = (v(thp) + v(thn))/2
+* every comparator sits on its own track-and-hold, so that it sees the T/H's track level,
+* sampling step and settling; the first T/H's common-mode loop sets vcmb for all of them,
+* and the capacitors stand for the other preamps on the T/H outputs (about 0.1 pF each)
+xloop vcmb t16 th1p th1n pr vbn vbp vdd 0 hf_cm_loop
 
-* comparator 1, held at T1 - T31 + x (+ plant) by the bench's drive, or from the T/H with
-* the T/H's input at (T1 - T31 + x)/0.85
+* the other T/Hs switch on copies of the phases, so the clock drives one T/H as in the converter
+bp1c p1c 0 v = v(p1)
+bp1bc p1bc 0 v = v(p1b)
+bp1ebc p1ebc 0 v = v(p1eb)
+bp2c p2c 0 v = v(p2)
+bp2bc p2bc 0 v = v(p2b)
+
+* comparator 1 as in comparator_offset, with a planted source in series with its input, and
+* switched to the second T/H when loaded = 1
 .include $ROOT/circuits/hf_comparator.spice
-bdif1 dif1_s 0 v = v(p2)/v(vdd)*(v(t1) - v(t31) + v(x1) + {plant})
-rdif1 dif1_s dif1 250
-cdif1 dif1 0 1p
-bdrv1p drv1p 0 v = v(thcm) + v(dif1)/2
-bdrv1n drv1n 0 v = v(thcm) - v(dif1)/2
-rin1p drv1p in1p {50 + 1e9*drive_th}
-rth1p thn in1p {1 + 1e9*(1 - drive_th)}
-rin1n drv1n in1n {50 + 1e9*drive_th}
-rth1n thp in1n {1 + 1e9*(1 - drive_th)}
-xcmp1 in1p in1n t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
+bin1p in1p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x1))/(2*{th_gain})
+bin1n in1n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x1))/(2*{th_gain})
+rin1p in1p_s in1p 50
+rin1n in1n_s in1n 50
+xth1 in1p in1n th1p th1n p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
+cth1p th1p 0 3p
+cth1n th1n 0 3p
+rsel1p th1n sel_p {1 + 1e9*loaded}
+rsel1n th1p sel_n {1 + 1e9*loaded}
+rsel2p th2n sel_p {1 + 1e9*(1 - loaded)}
+rsel2n th2p sel_n {1 + 1e9*(1 - loaded)}
+vplant cmp_p sel_p dc {plant}
+xcmp1 cmp_p sel_n t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
 cq1 q1 0 20f
 cqb1 qb1 0 20f
+
+* the same T/H loaded by the other 30 preamps, for the check of the capacitor estimate
+bin2p in2p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x1))/(2*{th_gain})
+bin2n in2n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x1))/(2*{th_gain})
+rin2p in2p_s in2p 50
+rin2n in2n_s in2n 50
+xth2 in2p in2n th2p th2n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
+bprc prc 0 v = v(pr)
+xload_pre2 th2n th2p t2 t30 load2p load2n prc vbp vbpc vdd 0 hf_preamp
+xload_pre3 th2n th2p t3 t29 load3p load3n prc vbp vbpc vdd 0 hf_preamp
+xload_pre4 th2n th2p t4 t28 load4p load4n prc vbp vbpc vdd 0 hf_preamp
+xload_pre5 th2n th2p t5 t27 load5p load5n prc vbp vbpc vdd 0 hf_preamp
+xload_pre6 th2n th2p t6 t26 load6p load6n prc vbp vbpc vdd 0 hf_preamp
+xload_pre7 th2n th2p t7 t25 load7p load7n prc vbp vbpc vdd 0 hf_preamp
+xload_pre8 th2n th2p t8 t24 load8p load8n prc vbp vbpc vdd 0 hf_preamp
+xload_pre9 th2n th2p t9 t23 load9p load9n prc vbp vbpc vdd 0 hf_preamp
+xload_pre10 th2n th2p t10 t22 load10p load10n prc vbp vbpc vdd 0 hf_preamp
+xload_pre11 th2n th2p t11 t21 load11p load11n prc vbp vbpc vdd 0 hf_preamp
+xload_pre12 th2n th2p t12 t20 load12p load12n prc vbp vbpc vdd 0 hf_preamp
+xload_pre13 th2n th2p t13 t19 load13p load13n prc vbp vbpc vdd 0 hf_preamp
+xload_pre14 th2n th2p t14 t18 load14p load14n prc vbp vbpc vdd 0 hf_preamp
+xload_pre15 th2n th2p t15 t17 load15p load15n prc vbp vbpc vdd 0 hf_preamp
+xload_pre16 th2n th2p t16 t16 load16p load16n prc vbp vbpc vdd 0 hf_preamp
+xload_pre17 th2n th2p t17 t15 load17p load17n prc vbp vbpc vdd 0 hf_preamp
+xload_pre18 th2n th2p t18 t14 load18p load18n prc vbp vbpc vdd 0 hf_preamp
+xload_pre19 th2n th2p t19 t13 load19p load19n prc vbp vbpc vdd 0 hf_preamp
+xload_pre20 th2n th2p t20 t12 load20p load20n prc vbp vbpc vdd 0 hf_preamp
+xload_pre21 th2n th2p t21 t11 load21p load21n prc vbp vbpc vdd 0 hf_preamp
+xload_pre22 th2n th2p t22 t10 load22p load22n prc vbp vbpc vdd 0 hf_preamp
+xload_pre23 th2n th2p t23 t9 load23p load23n prc vbp vbpc vdd 0 hf_preamp
+xload_pre24 th2n th2p t24 t8 load24p load24n prc vbp vbpc vdd 0 hf_preamp
+xload_pre25 th2n th2p t25 t7 load25p load25n prc vbp vbpc vdd 0 hf_preamp
+xload_pre26 th2n th2p t26 t6 load26p load26n prc vbp vbpc vdd 0 hf_preamp
+xload_pre27 th2n th2p t27 t5 load27p load27n prc vbp vbpc vdd 0 hf_preamp
+xload_pre28 th2n th2p t28 t4 load28p load28n prc vbp vbpc vdd 0 hf_preamp
+xload_pre29 th2n th2p t29 t3 load29p load29n prc vbp vbpc vdd 0 hf_preamp
+xload_pre30 th2n th2p t30 t2 load30p load30n prc vbp vbpc vdd 0 hf_preamp
+xload_pre31 th2n th2p t31 t1 load31p load31n prc vbp vbpc vdd 0 hf_preamp
 
 * successive approximation as in comparator_offset; search = 0 holds x at x0
 vupdate update 0 pulse(0 {search} {start*5n + 1.5n} 20p 20p 480p 5n)
@@ -76,39 +117,44 @@ bx1 0 x1 i = v(update)*2.7726e9*v(m1)*(v(q1) > v(vdd)/2 ? -1 : 1)
 bm1 m1 0 i = v(update)*1.3863e9*v(m1)
 
 .csparam vhalf = {vdd/2}
-.csparam start = {start}
+.csparam last = {start + steps + 1}
 .csparam tstop = {(start + steps)*5n + 2.1n}
-.save v(x1) v(q1) v(plb) v(in1p) v(in1n) v(t1) v(t31)
+.save v(x1) v(q1) v(plb) v(th1p) v(th1n) v(th2p) v(th2n) v(t1) v(t31)
 
 .control
 op
 
-* search on the bench's drive, with and without 10 mV planted in series; the offset is
-* also read as the comparator's input at the last latch clock edge, less T1 - T31
-foreach amount 0 0.01
-  alterparam plant = $amount
+* search with and without 10 mV planted, and on the loaded T/H; the offset is the selected
+* T/H's output at the last latch clock edge, less T1 - T31
+foreach case 0 1 2
+  if $case = 1
+    alterparam plant = 0.01
+  else
+    alterparam plant = 0
+  end
+  if $case = 2
+    alterparam loaded = 1
+  else
+    alterparam loaded = 0
+  end
   reset
   tran 10p $&tstop
+  meas tran tplb when v(plb)=$&vhalf fall=$&last
+  if $case = 2
+    let din = v(th2n) - v(th2p) - v(t1) + v(t31)
+  else
+    let din = v(th1n) - v(th1p) - v(t1) + v(t31)
+  end
+  meas tran dedge find din at=tplb
   let tread = $&tstop - 50p
   meas tran xfinal find v(x1) at=tread
-  let last = start + steps + 1
-  meas tran tplb when v(plb)=$&vhalf fall=$&last
-  let din = v(in1p) - v(in1n) - v(t1) + v(t31)
-  meas tran dedge find din at=tplb
-  set search_$amount = $&xfinal
-  set edge_$amount = $&dedge
+  set edge_$case = $&dedge
+  set search_$case = $&xfinal
 end
 
-* the same search with the comparator on the real T/H
+* bisection of x over +-20 mV, ten cycles a step, decision read in the tenth
 alterparam plant = 0
-alterparam drive_th = 1
-reset
-tran 10p $&tstop
-meas tran dedge find din at=tplb
-set edge_th = $&dedge
-alterparam drive_th = 0
-
-* bisection over +-20 mV, ten cycles a step, decision read in the tenth
+alterparam loaded = 0
 alterparam search = 0
 set lo = -0.02
 set hi = 0.02
@@ -128,16 +174,16 @@ end
 let bisect_mv = ($lo + $hi)/2*1e3
 let search_mv = $search_0*1e3
 let method_gap_mv = abs(bisect_mv - search_mv)
-let planted_error_mv = abs(($search_0.01 - $search_0)*1e3 - 10)
-let th_drive_mv = $edge_th*1e3
-let bench_drive_mv = $edge_0*1e3
-let th_drive_gap_mv = abs(th_drive_mv - bench_drive_mv)
+let offset_mv = $edge_0*1e3
+let planted_error_mv = abs(($edge_0 - $edge_1)*1e3 - 10)
+let loaded_mv = $edge_2*1e3
+let th_load_gap_mv = abs(loaded_mv - offset_mv)
 echo "bisect_mv = $&bisect_mv"
 echo "search_mv = $&search_mv"
 echo "method_gap_mv = $&method_gap_mv"
+echo "offset_mv = $&offset_mv"
 echo "planted_error_mv = $&planted_error_mv"
-echo "bench_drive_mv = $&bench_drive_mv"
-echo "th_drive_mv = $&th_drive_mv"
-echo "th_drive_gap_mv = $&th_drive_gap_mv"
+echo "loaded_mv = $&loaded_mv"
+echo "th_load_gap_mv = $&th_load_gap_mv"
 .endc
 .end

@@ -2,6 +2,7 @@ preamp gain, common mode and thresholds at comparators 1 and 31
 
 .param duty = 0.5
 .param used = 6
+.param th_gain = 0.85
 .param od = 8m
 .param x0 = 0
 .param first = 16m
@@ -34,16 +35,17 @@ xload_reset 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={4*(31 - used)} ad=0.
 xload_kick_p vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m={31 - used} ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_kick_n 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={31 - used} ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* track-and-hold at mid-scale with its common-mode loop; its output common mode is the
-* comparators' track level, sampling step and settling, and its switches load the phases
-vcm cm 0 {vcmi}
-rthp cm th_inp 50
-rthn cm th_inn 50
-xloop vcmb t16 thp thn pr vbn vbp vdd 0 hf_cm_loop
-xth th_inp th_inn thp thn p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
-cthp thp 0 3p  $ the preamp inputs, about 0.1 pF each, estimate
-cthn thn 0 3p  $ the preamp inputs, about 0.1 pF each, estimate
-bthcm thcm 0 v = (v(thp) + v(thn))/2
+* every comparator sits on its own track-and-hold, so that it sees the T/H's track level,
+* sampling step and settling; the first T/H's common-mode loop sets vcmb for all of them,
+* and the capacitors stand for the other preamps on the T/H outputs (about 0.1 pF each)
+xloop vcmb t16 th1p th1n pr vbn vbp vdd 0 hf_cm_loop
+
+* the other T/Hs switch on copies of the phases, so the clock drives one T/H as in the converter
+bp1c p1c 0 v = v(p1)
+bp1bc p1bc 0 v = v(p1b)
+bp1ebc p1ebc 0 v = v(p1eb)
+bp2c p2c 0 v = v(p2)
+bp2bc p2bc 0 v = v(p2b)
 
 * static copies for gain, margin and time constant, preamp released, latch in reset
 vdc1p dc1p_s 0 0.45
@@ -65,70 +67,70 @@ cdc31n dc31_on 0 5f
 
 * clocked copies, od above and below the thresholds of comparators 1 and 31 found below
 .include $ROOT/circuits/hf_comparator.spice
-bdif1 dif1_s 0 v = v(p2)/v(vdd)*(v(t1) - v(t31) + v(x5) + {od})
-rdif1 dif1_s dif1 250
-cdif1 dif1 0 1p
-bdrv1p drv1p 0 v = v(thcm) + v(dif1)/2
-bdrv1n drv1n 0 v = v(thcm) - v(dif1)/2
-rin1p drv1p in1p 50
-rin1n drv1n in1n 50
-xcmp1 in1p in1n t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
+bin1p in1p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x5) + {od})/(2*{th_gain})
+bin1n in1n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x5) + {od})/(2*{th_gain})
+rin1p in1p_s in1p 50
+rin1n in1n_s in1n 50
+xth1 in1p in1n th1p th1n p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
+cth1p th1p 0 3p
+cth1n th1n 0 3p
+xcmp1 th1n th1p t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
 cq1 q1 0 20f
 cqb1 qb1 0 20f
 
-bdif2 dif2_s 0 v = v(p2)/v(vdd)*(v(t1) - v(t31) + v(x5) - {od})
-rdif2 dif2_s dif2 250
-cdif2 dif2 0 1p
-bdrv2p drv2p 0 v = v(thcm) + v(dif2)/2
-bdrv2n drv2n 0 v = v(thcm) - v(dif2)/2
-rin2p drv2p in2p 50
-rin2n drv2n in2n 50
-xcmp2 in2p in2n t1 t31 pr pl plb q2 qb2 vbp vbpc vdd 0 hf_comparator
+bin2p in2p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x5) - {od})/(2*{th_gain})
+bin2n in2n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x5) - {od})/(2*{th_gain})
+rin2p in2p_s in2p 50
+rin2n in2n_s in2n 50
+xth2 in2p in2n th2p th2n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
+cth2p th2p 0 3p
+cth2n th2n 0 3p
+xcmp2 th2n th2p t1 t31 pr pl plb q2 qb2 vbp vbpc vdd 0 hf_comparator
 cq2 q2 0 20f
 cqb2 qb2 0 20f
 
-bdif3 dif3_s 0 v = v(p2)/v(vdd)*(v(t31) - v(t1) + v(x6) + {od})
-rdif3 dif3_s dif3 250
-cdif3 dif3 0 1p
-bdrv3p drv3p 0 v = v(thcm) + v(dif3)/2
-bdrv3n drv3n 0 v = v(thcm) - v(dif3)/2
-rin3p drv3p in3p 50
-rin3n drv3n in3n 50
-xcmp3 in3p in3n t31 t1 pr pl plb q3 qb3 vbp vbpc vdd 0 hf_comparator
+bin3p in3p_s 0 v = {vcmi} + (v(t31) - v(t1) + v(x6) + {od})/(2*{th_gain})
+bin3n in3n_s 0 v = {vcmi} - (v(t31) - v(t1) + v(x6) + {od})/(2*{th_gain})
+rin3p in3p_s in3p 50
+rin3n in3n_s in3n 50
+xth3 in3p in3n th3p th3n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
+cth3p th3p 0 3p
+cth3n th3n 0 3p
+xcmp3 th3n th3p t31 t1 pr pl plb q3 qb3 vbp vbpc vdd 0 hf_comparator
 cq3 q3 0 20f
 cqb3 qb3 0 20f
 
-bdif4 dif4_s 0 v = v(p2)/v(vdd)*(v(t31) - v(t1) + v(x6) - {od})
-rdif4 dif4_s dif4 250
-cdif4 dif4 0 1p
-bdrv4p drv4p 0 v = v(thcm) + v(dif4)/2
-bdrv4n drv4n 0 v = v(thcm) - v(dif4)/2
-rin4p drv4p in4p 50
-rin4n drv4n in4n 50
-xcmp4 in4p in4n t31 t1 pr pl plb q4 qb4 vbp vbpc vdd 0 hf_comparator
+bin4p in4p_s 0 v = {vcmi} + (v(t31) - v(t1) + v(x6) - {od})/(2*{th_gain})
+bin4n in4n_s 0 v = {vcmi} - (v(t31) - v(t1) + v(x6) - {od})/(2*{th_gain})
+rin4p in4p_s in4p 50
+rin4n in4n_s in4n 50
+xth4 in4p in4n th4p th4n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
+cth4p th4p 0 3p
+cth4n th4n 0 3p
+xcmp4 th4n th4p t31 t1 pr pl plb q4 qb4 vbp vbpc vdd 0 hf_comparator
 cq4 q4 0 20f
 cqb4 qb4 0 20f
 
 * thresholds of comparators 1 and 31, found as in comparator_offset
-bdif5 dif5_s 0 v = v(p2)/v(vdd)*(v(t1) - v(t31) + v(x5))
-rdif5 dif5_s dif5 250
-cdif5 dif5 0 1p
-bdrv5p drv5p 0 v = v(thcm) + v(dif5)/2
-bdrv5n drv5n 0 v = v(thcm) - v(dif5)/2
-rin5p drv5p in5p 50
-rin5n drv5n in5n 50
-xcmp5 in5p in5n t1 t31 pr pl plb q5 qb5 vbp vbpc vdd 0 hf_comparator
+bin5p in5p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x5))/(2*{th_gain})
+bin5n in5n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x5))/(2*{th_gain})
+rin5p in5p_s in5p 50
+rin5n in5n_s in5n 50
+xth5 in5p in5n th5p th5n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
+cth5p th5p 0 3p
+cth5n th5n 0 3p
+xcmp5 th5n th5p t1 t31 pr pl plb q5 qb5 vbp vbpc vdd 0 hf_comparator
 cq5 q5 0 20f
 cqb5 qb5 0 20f
 
-bdif6 dif6_s 0 v = v(p2)/v(vdd)*(v(t31) - v(t1) + v(x6))
-rdif6 dif6_s dif6 250
-cdif6 dif6 0 1p
-bdrv6p drv6p 0 v = v(thcm) + v(dif6)/2
-bdrv6n drv6n 0 v = v(thcm) - v(dif6)/2
-rin6p drv6p in6p 50
-rin6n drv6n in6n 50
-xcmp6 in6p in6n t31 t1 pr pl plb q6 qb6 vbp vbpc vdd 0 hf_comparator
+bin6p in6p_s 0 v = {vcmi} + (v(t31) - v(t1) + v(x6))/(2*{th_gain})
+bin6n in6n_s 0 v = {vcmi} - (v(t31) - v(t1) + v(x6))/(2*{th_gain})
+rin6p in6p_s in6p 50
+rin6n in6n_s in6n 50
+xth6 in6p in6n th6p th6n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
+cth6p th6p 0 3p
+cth6n th6n 0 3p
+xcmp6 th6n th6p t31 t1 pr pl plb q6 qb6 vbp vbpc vdd 0 hf_comparator
 cq6 q6 0 20f
 cqb6 qb6 0 20f
 
@@ -153,8 +155,10 @@ bm6 m6 0 i = v(update)*1.3863e9*v(m6)
 .csparam vhalf = {vdd/2}
 .csparam od = {od}
 .csparam start = {start}
+.csparam last = {start + steps + 1}
 .csparam tstop = {(start + steps)*5n + 2.1n}
-.save v(t1) v(t16) v(t17) v(t31) v(pr) v(plb) v(q1) v(q2) v(q3) v(q4) v(x5) v(x6)
+.save v(t1) v(t16) v(t17) v(t31) v(pr) v(plb) v(q1) v(q2) v(q3) v(q4)
++ v(th1p) v(th1n) v(th2p) v(th2n) v(th3p) v(th3n) v(th4p) v(th4n) v(th5p) v(th5n) v(th6p) v(th6n)
 + v(xcmp1.pre_p) v(xcmp1.pre_n) v(xcmp2.pre_p) v(xcmp2.pre_n) v(xcmp3.pre_p) v(xcmp3.pre_n) v(xcmp4.pre_p) v(xcmp4.pre_n)
 + v(dc1_op) v(dc1_on) v(dc31_op) v(dc31_on) v(xdc1.tail_a) v(xdc31.tail_b)
 
@@ -234,6 +238,10 @@ let up1 = v(xcmp1.pre_p) - v(xcmp1.pre_n)
 let dn1 = v(xcmp2.pre_p) - v(xcmp2.pre_n)
 let up31 = v(xcmp3.pre_p) - v(xcmp3.pre_n)
 let dn31 = v(xcmp4.pre_p) - v(xcmp4.pre_n)
+let in_up1 = v(th1n) - v(th1p)
+let in_dn1 = v(th2n) - v(th2p)
+let in_up31 = v(th3n) - v(th3p)
+let in_dn31 = v(th4n) - v(th4p)
 let cmc1 = (v(xcmp1.pre_p) + v(xcmp1.pre_n) + v(xcmp2.pre_p) + v(xcmp2.pre_n))/4
 let cmc31 = (v(xcmp3.pre_p) + v(xcmp3.pre_n) + v(xcmp4.pre_p) + v(xcmp4.pre_n))/4
 let g1 = 100
@@ -250,13 +258,17 @@ while cycle < start + 12
   meas tran b1 find dn1 at=$&tplb
   meas tran a31 find up31 at=$&tplb
   meas tran b31 find dn31 at=$&tplb
+  meas tran ia1 find in_up1 at=$&tplb
+  meas tran ib1 find in_dn1 at=$&tplb
+  meas tran ia31 find in_up31 at=$&tplb
+  meas tran ib31 find in_dn31 at=$&tplb
   meas tran c1 find cmc1 at=$&tplb
   meas tran c31 find cmc31 at=$&tplb
-  let g = (a1 - b1)/(2*od)
+  let g = (a1 - b1)/(ia1 - ib1)
   if g < g1
     let g1 = g
   end
-  let g = (a31 - b31)/(2*od)
+  let g = (a31 - b31)/(ia31 - ib31)
   if g < g31
     let g31 = g
   end
@@ -294,12 +306,15 @@ let pl_fraction_k31 = g31/gain_k31
 let wrong_decisions = wrong
 let pr_to_pl_ns = (tplb - tprel)*1e9
 
-* thresholds against T(k) - T(32-k), in held LSB (twice an inner segment)
-let tread = $&tstop - 50p
-meas tran x1 find v(x5) at=tread
-meas tran x31 find v(x6) at=tread
-meas tran seg find v(t17) at=tread
-meas tran seg0 find v(t16) at=tread
+* thresholds: the comparators' inputs at the last latch clock edge against T(k) - T(32-k),
+* in held LSB (twice an inner segment)
+meas tran tlast when v(plb)=$&vhalf fall=$&last
+let e1 = v(th5n) - v(th5p) - v(t1) + v(t31)
+let e31 = v(th6n) - v(th6p) - v(t31) + v(t1)
+meas tran x1 find e1 at=tlast
+meas tran x31 find e31 at=tlast
+meas tran seg find v(t17) at=tlast
+meas tran seg0 find v(t16) at=tlast
 let lsb = 2*(seg - seg0)
 let threshold_k1_lsb = x1/lsb
 let threshold_k31_lsb = x31/lsb

@@ -27,7 +27,7 @@ xkick_n1 kick_b plb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 xkick_p1 kick_b plb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkick_n2 kick kick_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkick_p2 kick kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 0.1 pF of dummy channel
-xdummy_p kick inp kick vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ three quarters of an input device; a full copy adds enough gate to cost 0.2 of gain at ss and 55 % duty
+xdummy_p kick inp kick vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ three quarters of an input device; a full copy costs 0.2 of gain at the latch edge at ss
 xdummy_n kick inn kick vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 .ends

@@ -9,8 +9,8 @@ xtail_b_src tail_b_c vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=5 ad=1.16 a
 xtail_b_cas tail_b vbpc tail_b_c vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pair a, inp against refp
-* drawn as eight 10 um fingers with shared drains, which halves the output junction and lets
-* the gain at the latch edge reach 2 at ss and 55 % duty (preamp_gain.clocked_gain)
+* drawn as eight 10 um fingers with shared drains, which halves the output junction and
+* raises the gain at the latch edge by about 0.2 at ss (preamp_gain.clocked_gain_k1)
 xpair_a1 outn inp tail_a vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=11.6 as=23.2 pd=82.3 ps=160.58  $ 40 um^2 for 1.7 mV of Vt sigma; 0.31 uA/um, gm/ID 15 (simulated op, tt)
 xpair_a2 outp refp tail_a vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=11.6 as=23.2 pd=82.3 ps=160.58
 
