@@ -9,7 +9,6 @@ checks of the offset measurement at comparator 1
 .param start = 6
 .param steps = 12
 .param plant = 0
-.param loaded = 0
 
 vsup vdd 0 {vdd}
 
@@ -48,8 +47,7 @@ bp1ebc p1ebc 0 v = v(p1eb)
 bp2c p2c 0 v = v(p2)
 bp2bc p2bc 0 v = v(p2b)
 
-* comparator 1 as in comparator_offset, with a planted source in series with its input, and
-* switched to the second T/H when loaded = 1
+* comparator 1 as in comparator_offset, with a planted source in series with its input
 .include $ROOT/circuits/hf_comparator.spice
 bin1p in1p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x1))/(2*{th_gain})
 bin1n in1n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x1))/(2*{th_gain})
@@ -58,52 +56,10 @@ rin1n in1n_s in1n 50
 xth1 in1p in1n th1p th1n p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
 cth1p th1p 0 3p
 cth1n th1n 0 3p
-rsel1p th1n sel_p {1 + 1e9*loaded}
-rsel1n th1p sel_n {1 + 1e9*loaded}
-rsel2p th2n sel_p {1 + 1e9*(1 - loaded)}
-rsel2n th2p sel_n {1 + 1e9*(1 - loaded)}
-vplant cmp_p sel_p dc {plant}
-xcmp1 cmp_p sel_n t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
+vplant cmp_p th1n dc {plant}
+xcmp1 cmp_p th1p t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
 cq1 q1 0 20f
 cqb1 qb1 0 20f
-
-* the same T/H loaded by the other 30 preamps, for the check of the capacitor estimate
-bin2p in2p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x1))/(2*{th_gain})
-bin2n in2n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x1))/(2*{th_gain})
-rin2p in2p_s in2p 50
-rin2n in2n_s in2n 50
-xth2 in2p in2n th2p th2n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
-bprc prc 0 v = v(pr)
-xload_pre2 th2n th2p t2 t30 load2p load2n prc vbp vbpc vdd 0 hf_preamp
-xload_pre3 th2n th2p t3 t29 load3p load3n prc vbp vbpc vdd 0 hf_preamp
-xload_pre4 th2n th2p t4 t28 load4p load4n prc vbp vbpc vdd 0 hf_preamp
-xload_pre5 th2n th2p t5 t27 load5p load5n prc vbp vbpc vdd 0 hf_preamp
-xload_pre6 th2n th2p t6 t26 load6p load6n prc vbp vbpc vdd 0 hf_preamp
-xload_pre7 th2n th2p t7 t25 load7p load7n prc vbp vbpc vdd 0 hf_preamp
-xload_pre8 th2n th2p t8 t24 load8p load8n prc vbp vbpc vdd 0 hf_preamp
-xload_pre9 th2n th2p t9 t23 load9p load9n prc vbp vbpc vdd 0 hf_preamp
-xload_pre10 th2n th2p t10 t22 load10p load10n prc vbp vbpc vdd 0 hf_preamp
-xload_pre11 th2n th2p t11 t21 load11p load11n prc vbp vbpc vdd 0 hf_preamp
-xload_pre12 th2n th2p t12 t20 load12p load12n prc vbp vbpc vdd 0 hf_preamp
-xload_pre13 th2n th2p t13 t19 load13p load13n prc vbp vbpc vdd 0 hf_preamp
-xload_pre14 th2n th2p t14 t18 load14p load14n prc vbp vbpc vdd 0 hf_preamp
-xload_pre15 th2n th2p t15 t17 load15p load15n prc vbp vbpc vdd 0 hf_preamp
-xload_pre16 th2n th2p t16 t16 load16p load16n prc vbp vbpc vdd 0 hf_preamp
-xload_pre17 th2n th2p t17 t15 load17p load17n prc vbp vbpc vdd 0 hf_preamp
-xload_pre18 th2n th2p t18 t14 load18p load18n prc vbp vbpc vdd 0 hf_preamp
-xload_pre19 th2n th2p t19 t13 load19p load19n prc vbp vbpc vdd 0 hf_preamp
-xload_pre20 th2n th2p t20 t12 load20p load20n prc vbp vbpc vdd 0 hf_preamp
-xload_pre21 th2n th2p t21 t11 load21p load21n prc vbp vbpc vdd 0 hf_preamp
-xload_pre22 th2n th2p t22 t10 load22p load22n prc vbp vbpc vdd 0 hf_preamp
-xload_pre23 th2n th2p t23 t9 load23p load23n prc vbp vbpc vdd 0 hf_preamp
-xload_pre24 th2n th2p t24 t8 load24p load24n prc vbp vbpc vdd 0 hf_preamp
-xload_pre25 th2n th2p t25 t7 load25p load25n prc vbp vbpc vdd 0 hf_preamp
-xload_pre26 th2n th2p t26 t6 load26p load26n prc vbp vbpc vdd 0 hf_preamp
-xload_pre27 th2n th2p t27 t5 load27p load27n prc vbp vbpc vdd 0 hf_preamp
-xload_pre28 th2n th2p t28 t4 load28p load28n prc vbp vbpc vdd 0 hf_preamp
-xload_pre29 th2n th2p t29 t3 load29p load29n prc vbp vbpc vdd 0 hf_preamp
-xload_pre30 th2n th2p t30 t2 load30p load30n prc vbp vbpc vdd 0 hf_preamp
-xload_pre31 th2n th2p t31 t1 load31p load31n prc vbp vbpc vdd 0 hf_preamp
 
 * successive approximation as in comparator_offset; search = 0 holds x at x0
 vupdate update 0 pulse(0 {search} {start*5n + 1.5n} 20p 20p 480p 5n)
@@ -119,42 +75,28 @@ bm1 m1 0 i = v(update)*1.3863e9*v(m1)
 .csparam vhalf = {vdd/2}
 .csparam last = {start + steps + 1}
 .csparam tstop = {(start + steps)*5n + 2.1n}
-.save v(x1) v(q1) v(plb) v(th1p) v(th1n) v(th2p) v(th2n) v(t1) v(t31)
+.save v(x1) v(q1) v(plb) v(th1p) v(th1n) v(t1) v(t31)
 
 .control
 op
 
-* search with and without 10 mV planted, and on the loaded T/H; the offset is the selected
-* T/H's output at the last latch clock edge, less T1 - T31
-foreach case 0 1 2
-  if $case = 1
-    alterparam plant = 0.01
-  else
-    alterparam plant = 0
-  end
-  if $case = 2
-    alterparam loaded = 1
-  else
-    alterparam loaded = 0
-  end
+* search with and without 10 mV planted; the offset is the T/H's output at the last latch
+* clock edge, less T1 - T31
+foreach amount 0 0.01
+  alterparam plant = $amount
   reset
   tran 10p $&tstop
   meas tran tplb when v(plb)=$&vhalf fall=$&last
-  if $case = 2
-    let din = v(th2n) - v(th2p) - v(t1) + v(t31)
-  else
-    let din = v(th1n) - v(th1p) - v(t1) + v(t31)
-  end
+  let din = v(th1n) - v(th1p) - v(t1) + v(t31)
   meas tran dedge find din at=tplb
   let tread = $&tstop - 50p
   meas tran xfinal find v(x1) at=tread
-  set edge_$case = $&dedge
-  set search_$case = $&xfinal
+  set edge_$amount = $&dedge
+  set search_$amount = $&xfinal
 end
 
 * bisection of x over +-20 mV, ten cycles a step, decision read in the tenth
 alterparam plant = 0
-alterparam loaded = 0
 alterparam search = 0
 set lo = -0.02
 set hi = 0.02
@@ -175,15 +117,11 @@ let bisect_mv = ($lo + $hi)/2*1e3
 let search_mv = $search_0*1e3
 let method_gap_mv = abs(bisect_mv - search_mv)
 let offset_mv = $edge_0*1e3
-let planted_error_mv = abs(($edge_0 - $edge_1)*1e3 - 10)
-let loaded_mv = $edge_2*1e3
-let th_load_gap_mv = abs(loaded_mv - offset_mv)
+let planted_error_mv = abs(($edge_0 - $edge_0.01)*1e3 - 10)
 echo "bisect_mv = $&bisect_mv"
 echo "search_mv = $&search_mv"
 echo "method_gap_mv = $&method_gap_mv"
 echo "offset_mv = $&offset_mv"
 echo "planted_error_mv = $&planted_error_mv"
-echo "loaded_mv = $&loaded_mv"
-echo "th_load_gap_mv = $&th_load_gap_mv"
 .endc
 .end

@@ -1,0 +1,146 @@
+comparator 1 offset on a T/H loaded by real preamps against the bench's capacitor estimate
+
+.param duty = 0.5
+.param used = 1
+.param th_gain = 0.85
+.param x0 = 0
+.param first = 16m
+.param search = 1
+.param start = 6
+.param steps = 12
+.param loaded = 0
+
+vsup vdd 0 {vdd}
+
+* references
+vrefp_src vrefp_s 0 {vrefp}
+vrefn_src vrefn_s 0 {vrefn}
+rrefp vrefp_s vrefp 2
+rrefn vrefn_s vrefn 2
+xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 hf_ladder
+
+* bias
+xbias vbn vbp vbpc vdd 0 hf_bias
+
+* clock, 200 MHz, high for duty of the period, sampling on the falling edge
+vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {duty*5n - 50p} 5n)
+rclk clk_s clk 50
+xclock clk p1 p1b p1eb p2 p2b pr pl plb pe vdd 0 hf_clock_gen
+cpe pe 0 20f
+
+* gates of the comparators this deck leaves out, on pr and plb
+xload_short 0 pr 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 m={31 - used} ad=3.48 as=3.48 pd=24.58 ps=24.58
+xload_tail vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m={31 - used} ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_reset 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={4*(31 - used)} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_kick_p vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m={31 - used} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_kick_n 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={31 - used} ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* every comparator sits on its own track-and-hold, so that it sees the T/H's track level,
+* sampling step and settling; the first T/H's common-mode loop sets vcmb for all of them,
+* and the capacitors stand for the other preamps on the T/H outputs (about 0.1 pF each)
+xloop vcmb t16 th1p th1n pr vbn vbp vdd 0 hf_cm_loop
+
+* the other T/Hs switch on copies of the phases, so the clock drives one T/H as in the converter
+bp1c p1c 0 v = v(p1)
+bp1bc p1bc 0 v = v(p1b)
+bp1ebc p1ebc 0 v = v(p1eb)
+bp2c p2c 0 v = v(p2)
+bp2bc p2bc 0 v = v(p2b)
+
+* comparator 1 as in comparator_offset, switched to the second T/H when loaded = 1
+.include $ROOT/circuits/hf_comparator.spice
+bin1p in1p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x1))/(2*{th_gain})
+bin1n in1n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x1))/(2*{th_gain})
+rin1p in1p_s in1p 50
+rin1n in1n_s in1n 50
+xth1 in1p in1n th1p th1n p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
+cth1p th1p 0 3p
+cth1n th1n 0 3p
+rsel1p th1n sel_p {1 + 1e9*loaded}
+rsel1n th1p sel_n {1 + 1e9*loaded}
+rsel2p th2n sel_p {1 + 1e9*(1 - loaded)}
+rsel2n th2p sel_n {1 + 1e9*(1 - loaded)}
+xcmp1 sel_p sel_n t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
+cq1 q1 0 20f
+cqb1 qb1 0 20f
+
+* the same T/H loaded by the other 30 preamps, for the check of the capacitor estimate
+bin2p in2p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x1))/(2*{th_gain})
+bin2n in2n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x1))/(2*{th_gain})
+rin2p in2p_s in2p 50
+rin2n in2n_s in2n 50
+xth2 in2p in2n th2p th2n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
+bprc prc 0 v = v(pr)
+xload_pre2 th2n th2p t2 t30 load2p load2n prc vbp vbpc vdd 0 hf_preamp
+xload_pre3 th2n th2p t3 t29 load3p load3n prc vbp vbpc vdd 0 hf_preamp
+xload_pre4 th2n th2p t4 t28 load4p load4n prc vbp vbpc vdd 0 hf_preamp
+xload_pre5 th2n th2p t5 t27 load5p load5n prc vbp vbpc vdd 0 hf_preamp
+xload_pre6 th2n th2p t6 t26 load6p load6n prc vbp vbpc vdd 0 hf_preamp
+xload_pre7 th2n th2p t7 t25 load7p load7n prc vbp vbpc vdd 0 hf_preamp
+xload_pre8 th2n th2p t8 t24 load8p load8n prc vbp vbpc vdd 0 hf_preamp
+xload_pre9 th2n th2p t9 t23 load9p load9n prc vbp vbpc vdd 0 hf_preamp
+xload_pre10 th2n th2p t10 t22 load10p load10n prc vbp vbpc vdd 0 hf_preamp
+xload_pre11 th2n th2p t11 t21 load11p load11n prc vbp vbpc vdd 0 hf_preamp
+xload_pre12 th2n th2p t12 t20 load12p load12n prc vbp vbpc vdd 0 hf_preamp
+xload_pre13 th2n th2p t13 t19 load13p load13n prc vbp vbpc vdd 0 hf_preamp
+xload_pre14 th2n th2p t14 t18 load14p load14n prc vbp vbpc vdd 0 hf_preamp
+xload_pre15 th2n th2p t15 t17 load15p load15n prc vbp vbpc vdd 0 hf_preamp
+xload_pre16 th2n th2p t16 t16 load16p load16n prc vbp vbpc vdd 0 hf_preamp
+xload_pre17 th2n th2p t17 t15 load17p load17n prc vbp vbpc vdd 0 hf_preamp
+xload_pre18 th2n th2p t18 t14 load18p load18n prc vbp vbpc vdd 0 hf_preamp
+xload_pre19 th2n th2p t19 t13 load19p load19n prc vbp vbpc vdd 0 hf_preamp
+xload_pre20 th2n th2p t20 t12 load20p load20n prc vbp vbpc vdd 0 hf_preamp
+xload_pre21 th2n th2p t21 t11 load21p load21n prc vbp vbpc vdd 0 hf_preamp
+xload_pre22 th2n th2p t22 t10 load22p load22n prc vbp vbpc vdd 0 hf_preamp
+xload_pre23 th2n th2p t23 t9 load23p load23n prc vbp vbpc vdd 0 hf_preamp
+xload_pre24 th2n th2p t24 t8 load24p load24n prc vbp vbpc vdd 0 hf_preamp
+xload_pre25 th2n th2p t25 t7 load25p load25n prc vbp vbpc vdd 0 hf_preamp
+xload_pre26 th2n th2p t26 t6 load26p load26n prc vbp vbpc vdd 0 hf_preamp
+xload_pre27 th2n th2p t27 t5 load27p load27n prc vbp vbpc vdd 0 hf_preamp
+xload_pre28 th2n th2p t28 t4 load28p load28n prc vbp vbpc vdd 0 hf_preamp
+xload_pre29 th2n th2p t29 t3 load29p load29n prc vbp vbpc vdd 0 hf_preamp
+xload_pre30 th2n th2p t30 t2 load30p load30n prc vbp vbpc vdd 0 hf_preamp
+xload_pre31 th2n th2p t31 t1 load31p load31n prc vbp vbpc vdd 0 hf_preamp
+
+* successive approximation as in comparator_offset
+vupdate update 0 pulse(0 {search} {start*5n + 1.5n} 20p 20p 480p 5n)
+vx1_start x1_start 0 {x0}
+rx1 x1_start x1 1e12
+cx1 x1 0 1
+vm1_start m1_start 0 {first}
+rm1 m1_start m1 1e12
+cm1 m1 0 1
+bx1 0 x1 i = v(update)*2.7726e9*v(m1)*(v(q1) > v(vdd)/2 ? -1 : 1)
+bm1 m1 0 i = v(update)*1.3863e9*v(m1)
+
+.csparam vhalf = {vdd/2}
+.csparam last = {start + steps + 1}
+.csparam tstop = {(start + steps)*5n + 2.1n}
+.save v(x1) v(q1) v(plb) v(th1p) v(th1n) v(th2p) v(th2n) v(t1) v(t31)
+
+.control
+op
+
+* the same sample searched on each T/H; the offset is the selected T/H's output at the last
+* latch clock edge, less T1 - T31
+foreach choice 0 1
+  alterparam loaded = $choice
+  reset
+  tran 10p $&tstop
+  meas tran tplb when v(plb)=$&vhalf fall=$&last
+  if $choice = 1
+    let din = v(th2n) - v(th2p) - v(t1) + v(t31)
+  else
+    let din = v(th1n) - v(th1p) - v(t1) + v(t31)
+  end
+  meas tran dedge find din at=tplb
+  set edge_$choice = $&dedge
+end
+let offset_mv = $edge_0*1e3
+let loaded_mv = $edge_1*1e3
+let th_load_gap_mv = abs(loaded_mv - offset_mv)
+echo "offset_mv = $&offset_mv"
+echo "loaded_mv = $&loaded_mv"
+echo "th_load_gap_mv = $&th_load_gap_mv"
+.endc
+.end
