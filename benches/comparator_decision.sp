@@ -38,7 +38,8 @@ xload_kick_n 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={31 - used} ad=0.1
 
 * every comparator sits on its own track-and-hold, so that it sees the T/H's track level,
 * sampling step and settling; the first T/H's common-mode loop sets vcmb for all of them,
-* and the capacitors stand for the other preamps on the T/H outputs (about 0.1 pF each)
+* and 1.8 pF on each T/H output stands for the other preamps' inputs (offset_real_th holds
+* it within 0.12 mV of 30 real preamps at tt)
 xloop vcmb t16 th1p th1n pr vbn vbp vdd 0 hf_cm_loop
 
 * the other T/Hs switch on copies of the phases, so the clock drives one T/H as in the converter
@@ -64,8 +65,8 @@ bin1n in1n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x1) + v(alt)*{od})/(2*{th_gain})
 rin1p in1p_s in1p 50
 rin1n in1n_s in1n 50
 xth1 in1p in1n th1p th1n p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
-cth1p th1p 0 3p
-cth1n th1n 0 3p
+cth1p th1p 0 1.8p
+cth1n th1n 0 1.8p
 xcmp1 th1n th1p t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
 cq1 q1 0 20f
 cqb1 qb1 0 20f
@@ -83,8 +84,8 @@ bin16n in16n_s 0 v = {vcmi} - (0 + v(x16) + v(alt)*{od})/(2*{th_gain})
 rin16p in16p_s in16p 50
 rin16n in16n_s in16n 50
 xth16 in16p in16n th16p th16n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
-cth16p th16p 0 3p
-cth16n th16n 0 3p
+cth16p th16p 0 1.8p
+cth16n th16n 0 1.8p
 xcmp16 th16n th16p t16 t16 pr pl plb q16 qb16 vbp vbpc vdd 0 hf_comparator
 cq16 q16 0 20f
 cqb16 qb16 0 20f
@@ -102,8 +103,8 @@ bin31n in31n_s 0 v = {vcmi} - (v(t31) - v(t1) + v(x31) + v(alt)*{od})/(2*{th_gai
 rin31p in31p_s in31p 50
 rin31n in31n_s in31n 50
 xth31 in31p in31n th31p th31n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
-cth31p th31p 0 3p
-cth31n th31n 0 3p
+cth31p th31p 0 1.8p
+cth31n th31n 0 1.8p
 xcmp31 th31n th31p t31 t1 pr pl plb q31 qb31 vbp vbpc vdd 0 hf_comparator
 cq31 q31 0 20f
 cqb31 qb31 0 20f

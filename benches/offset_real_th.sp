@@ -37,7 +37,8 @@ xload_kick_n 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={31 - used} ad=0.1
 
 * every comparator sits on its own track-and-hold, so that it sees the T/H's track level,
 * sampling step and settling; the first T/H's common-mode loop sets vcmb for all of them,
-* and the capacitors stand for the other preamps on the T/H outputs (about 0.1 pF each)
+* and 1.8 pF on each T/H output stands for the other preamps' inputs (offset_real_th holds
+* it within 0.12 mV of 30 real preamps at tt)
 xloop vcmb t16 th1p th1n pr vbn vbp vdd 0 hf_cm_loop
 
 * the other T/Hs switch on copies of the phases, so the clock drives one T/H as in the converter
@@ -54,8 +55,8 @@ bin1n in1n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x1))/(2*{th_gain})
 rin1p in1p_s in1p 50
 rin1n in1n_s in1n 50
 xth1 in1p in1n th1p th1n p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
-cth1p th1p 0 3p
-cth1n th1n 0 3p
+cth1p th1p 0 1.8p
+cth1n th1n 0 1.8p
 rsel1p th1n sel_p {1 + 1e9*loaded}
 rsel1n th1p sel_n {1 + 1e9*loaded}
 rsel2p th2n sel_p {1 + 1e9*(1 - loaded)}
