@@ -38,8 +38,8 @@ xload_kick_n 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={31 - used} ad=0.1
 
 * every comparator sits on its own track-and-hold, so that it sees the T/H's track level,
 * sampling step and settling; the first T/H's common-mode loop sets vcmb for all of them,
-* and 1.8 pF on each T/H output stands for the other preamps' inputs (offset_real_th holds
-* it within 0.12 mV of 30 real preamps at tt)
+* and 1.8 pF on each T/H output stands for the other preamps' inputs, which offset_real_th
+* compares with 30 real preamps (3 pF moved the offset 2.1 mV from them at tt)
 xloop vcmb t16 th1p th1n pr vbn vbp vdd 0 hf_cm_loop
 
 * the other T/Hs switch on copies of the phases, so the clock drives one T/H as in the converter
@@ -68,8 +68,8 @@ xth1 in1p in1n th1p th1n p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
 cth1p th1p 0 1.8p
 cth1n th1n 0 1.8p
 xcmp1 th1n th1p t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
-cq1 q1 0 20f
-cqb1 qb1 0 20f
+cq1 q1 0 20f  $ encoder register input and its wire, estimate
+cqb1 qb1 0 20f  $ encoder register input and its wire, estimate
 vx1_start x1_start 0 {x0}
 rx1 x1_start x1 1e12
 cx1 x1 0 1
@@ -87,8 +87,8 @@ xth16 in16p in16n th16p th16n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_ho
 cth16p th16p 0 1.8p
 cth16n th16n 0 1.8p
 xcmp16 th16n th16p t16 t16 pr pl plb q16 qb16 vbp vbpc vdd 0 hf_comparator
-cq16 q16 0 20f
-cqb16 qb16 0 20f
+cq16 q16 0 20f  $ encoder register input and its wire, estimate
+cqb16 qb16 0 20f  $ encoder register input and its wire, estimate
 vx16_start x16_start 0 {x0}
 rx16 x16_start x16 1e12
 cx16 x16 0 1
@@ -106,8 +106,8 @@ xth31 in31p in31n th31p th31n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_ho
 cth31p th31p 0 1.8p
 cth31n th31n 0 1.8p
 xcmp31 th31n th31p t31 t1 pr pl plb q31 qb31 vbp vbpc vdd 0 hf_comparator
-cq31 q31 0 20f
-cqb31 qb31 0 20f
+cq31 q31 0 20f  $ encoder register input and its wire, estimate
+cqb31 qb31 0 20f  $ encoder register input and its wire, estimate
 vx31_start x31_start 0 {x0}
 rx31 x31_start x31 1e12
 cx31 x31 0 1

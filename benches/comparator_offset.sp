@@ -36,8 +36,8 @@ xload_kick_n 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={31 - used} ad=0.1
 
 * every comparator sits on its own track-and-hold, so that it sees the T/H's track level,
 * sampling step and settling; the first T/H's common-mode loop sets vcmb for all of them,
-* and 1.8 pF on each T/H output stands for the other preamps' inputs (offset_real_th holds
-* it within 0.12 mV of 30 real preamps at tt)
+* and 1.8 pF on each T/H output stands for the other preamps' inputs, which offset_real_th
+* compares with 30 real preamps (3 pF moved the offset 2.1 mV from them at tt)
 xloop vcmb t16 th1p th1n pr vbn vbp vdd 0 hf_cm_loop
 
 * comparator 1, its T/H's input at (T1 - T31 + x)/0.85
@@ -50,8 +50,8 @@ xth1 in1p in1n th1p th1n p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
 cth1p th1p 0 1.8p
 cth1n th1n 0 1.8p
 xcmp1 th1n th1p t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
-cq1 q1 0 20f
-cqb1 qb1 0 20f
+cq1 q1 0 20f  $ encoder register input and its wire, estimate
+cqb1 qb1 0 20f  $ encoder register input and its wire, estimate
 
 * successive approximation: 1.5 ns after each latch clock edge from cycle start on, x moves by
 * the step against the decision and the step halves, in 0.5 ns windows of a 1 F integrator

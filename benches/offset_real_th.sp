@@ -37,8 +37,8 @@ xload_kick_n 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={31 - used} ad=0.1
 
 * every comparator sits on its own track-and-hold, so that it sees the T/H's track level,
 * sampling step and settling; the first T/H's common-mode loop sets vcmb for all of them,
-* and 1.8 pF on each T/H output stands for the other preamps' inputs (offset_real_th holds
-* it within 0.12 mV of 30 real preamps at tt)
+* and 1.8 pF on each T/H output stands for the other preamps' inputs, which offset_real_th
+* compares with 30 real preamps (3 pF moved the offset 2.1 mV from them at tt)
 xloop vcmb t16 th1p th1n pr vbn vbp vdd 0 hf_cm_loop
 
 * the other T/Hs switch on copies of the phases, so the clock drives one T/H as in the converter
@@ -62,8 +62,8 @@ rsel1n th1p sel_n {1 + 1e9*loaded}
 rsel2p th2n sel_p {1 + 1e9*(1 - loaded)}
 rsel2n th2p sel_n {1 + 1e9*(1 - loaded)}
 xcmp1 sel_p sel_n t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
-cq1 q1 0 20f
-cqb1 qb1 0 20f
+cq1 q1 0 20f  $ encoder register input and its wire, estimate
+cqb1 qb1 0 20f  $ encoder register input and its wire, estimate
 
 * the same T/H loaded by the other 30 preamps, for the check of the capacitor estimate
 bin2p in2p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x1))/(2*{th_gain})

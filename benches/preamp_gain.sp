@@ -37,8 +37,8 @@ xload_kick_n 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={31 - used} ad=0.1
 
 * every comparator sits on its own track-and-hold, so that it sees the T/H's track level,
 * sampling step and settling; the first T/H's common-mode loop sets vcmb for all of them,
-* and 1.8 pF on each T/H output stands for the other preamps' inputs (offset_real_th holds
-* it within 0.12 mV of 30 real preamps at tt)
+* and 1.8 pF on each T/H output stands for the other preamps' inputs, which offset_real_th
+* compares with 30 real preamps (3 pF moved the offset 2.1 mV from them at tt)
 xloop vcmb t16 th1p th1n pr vbn vbp vdd 0 hf_cm_loop
 
 * the other T/Hs switch on copies of the phases, so the clock drives one T/H as in the converter
@@ -76,8 +76,8 @@ xth1 in1p in1n th1p th1n p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
 cth1p th1p 0 1.8p
 cth1n th1n 0 1.8p
 xcmp1 th1n th1p t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
-cq1 q1 0 20f
-cqb1 qb1 0 20f
+cq1 q1 0 20f  $ encoder register input and its wire, estimate
+cqb1 qb1 0 20f  $ encoder register input and its wire, estimate
 
 bin2p in2p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x5) - {od})/(2*{th_gain})
 bin2n in2n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x5) - {od})/(2*{th_gain})
@@ -87,8 +87,8 @@ xth2 in2p in2n th2p th2n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
 cth2p th2p 0 1.8p
 cth2n th2n 0 1.8p
 xcmp2 th2n th2p t1 t31 pr pl plb q2 qb2 vbp vbpc vdd 0 hf_comparator
-cq2 q2 0 20f
-cqb2 qb2 0 20f
+cq2 q2 0 20f  $ encoder register input and its wire, estimate
+cqb2 qb2 0 20f  $ encoder register input and its wire, estimate
 
 bin3p in3p_s 0 v = {vcmi} + (v(t31) - v(t1) + v(x6) + {od})/(2*{th_gain})
 bin3n in3n_s 0 v = {vcmi} - (v(t31) - v(t1) + v(x6) + {od})/(2*{th_gain})
@@ -98,8 +98,8 @@ xth3 in3p in3n th3p th3n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
 cth3p th3p 0 1.8p
 cth3n th3n 0 1.8p
 xcmp3 th3n th3p t31 t1 pr pl plb q3 qb3 vbp vbpc vdd 0 hf_comparator
-cq3 q3 0 20f
-cqb3 qb3 0 20f
+cq3 q3 0 20f  $ encoder register input and its wire, estimate
+cqb3 qb3 0 20f  $ encoder register input and its wire, estimate
 
 bin4p in4p_s 0 v = {vcmi} + (v(t31) - v(t1) + v(x6) - {od})/(2*{th_gain})
 bin4n in4n_s 0 v = {vcmi} - (v(t31) - v(t1) + v(x6) - {od})/(2*{th_gain})
@@ -109,8 +109,8 @@ xth4 in4p in4n th4p th4n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
 cth4p th4p 0 1.8p
 cth4n th4n 0 1.8p
 xcmp4 th4n th4p t31 t1 pr pl plb q4 qb4 vbp vbpc vdd 0 hf_comparator
-cq4 q4 0 20f
-cqb4 qb4 0 20f
+cq4 q4 0 20f  $ encoder register input and its wire, estimate
+cqb4 qb4 0 20f  $ encoder register input and its wire, estimate
 
 * thresholds of comparators 1 and 31, found as in comparator_offset
 bin5p in5p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x5))/(2*{th_gain})
@@ -121,8 +121,8 @@ xth5 in5p in5n th5p th5n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
 cth5p th5p 0 1.8p
 cth5n th5n 0 1.8p
 xcmp5 th5n th5p t1 t31 pr pl plb q5 qb5 vbp vbpc vdd 0 hf_comparator
-cq5 q5 0 20f
-cqb5 qb5 0 20f
+cq5 q5 0 20f  $ encoder register input and its wire, estimate
+cqb5 qb5 0 20f  $ encoder register input and its wire, estimate
 
 bin6p in6p_s 0 v = {vcmi} + (v(t31) - v(t1) + v(x6))/(2*{th_gain})
 bin6n in6n_s 0 v = {vcmi} - (v(t31) - v(t1) + v(x6))/(2*{th_gain})
@@ -132,8 +132,8 @@ xth6 in6p in6n th6p th6n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
 cth6p th6p 0 1.8p
 cth6n th6n 0 1.8p
 xcmp6 th6n th6p t31 t1 pr pl plb q6 qb6 vbp vbpc vdd 0 hf_comparator
-cq6 q6 0 20f
-cqb6 qb6 0 20f
+cq6 q6 0 20f  $ encoder register input and its wire, estimate
+cqb6 qb6 0 20f  $ encoder register input and its wire, estimate
 
 vupdate update 0 pulse(0 {search} {start*5n + 1.5n} 20p 20p 480p 5n)
 vx5_start x5_start 0 {x0}
