@@ -1,8 +1,13 @@
-comparator 1 input offset by bisection
+comparator 1 input offset, one transient successive approximation
 
-.param thr1 = -0.408
-.param x = 0
-.param tstep = 100p
+.param duty = 0.5
+.param used = 1
+.param th_gain = 0.85
+.param x0 = 0
+.param first = 16m
+.param search = 1
+.param start = 6
+.param steps = 12
 
 vsup vdd 0 {vdd}
 
@@ -16,56 +21,63 @@ xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t
 * bias
 xbias vbn vbp vbpc vdd 0 hf_bias
 
-* clock, 200 MHz, sampling on the falling edge at 2.5 ns
-vclk clk_s 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
+* clock, 200 MHz, high for duty of the period, sampling on the falling edge
+vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {duty*5n - 50p} 5n)
 rclk clk_s clk 50
 xclock clk p1 p1b p1eb p2 p2b pr pl plb pe vdd 0 hf_clock_gen
-cp1 p1 0 250f
-cp1b p1b 0 250f
-cp1e p1eb 0 150f
-cp2 p2 0 100f
-cp2b p2b 0 100f
-cpr pr 0 400f
-cpl pl 0 1.2p
-cplb plb 0 1.2p
 cpe pe 0 20f
 
-* held input thr1 + x, from the track state every cycle, through 50 ohm
+* gates of the comparators this deck leaves out, on pr and plb
+xload_short 0 pr 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 m={31 - used} ad=3.48 as=3.48 pd=24.58 ps=24.58
+xload_tail vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m={31 - used} ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_reset 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={4*(31 - used)} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_kick_p vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m={31 - used} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_kick_n 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={31 - used} ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* every comparator sits on its own track-and-hold, so that it sees the T/H's track level,
+* sampling step and settling; the first T/H's common-mode loop sets vcmb for all of them,
+* and 1.8 pF on each T/H output stands for the other preamps' inputs, which offset_real_th
+* compares with 30 real preamps (3 pF moved the offset 2.1 mV from them at tt)
+xloop vcmb t16 th1p th1n pr vbn vbp vdd 0 hf_cm_loop
+
+* comparator 1, its T/H's input at (T1 - T31 + x)/0.85
 .include $ROOT/circuits/hf_comparator.spice
-vinp sp 0 pwl(0 0.45 50p {0.45 + (thr1 + x)/2} 4n {0.45 + (thr1 + x)/2} 4.05n 0.45 5n 0.45) r=0 td={2.5n + tstep}
-vinn sn 0 pwl(0 0.45 50p {0.45 - (thr1 + x)/2} 4n {0.45 - (thr1 + x)/2} 4.05n 0.45 5n 0.45) r=0 td={2.5n + tstep}
-rinp sp inp 50
-rinn sn inn 50
-xcmp inp inn t1 t31 pr pl plb q qb vbp vbpc vdd 0 hf_comparator
+bin1p in1p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x1))/(2*{th_gain})
+bin1n in1n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x1))/(2*{th_gain})
+rin1p in1p_s in1p 50
+rin1n in1n_s in1n 50
+xth1 in1p in1n th1p th1n p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
+cth1p th1p 0 1.8p
+cth1n th1n 0 1.8p
+xcmp1 th1n th1p t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
+cq1 q1 0 20f  $ encoder register input and its wire, estimate
+cqb1 qb1 0 20f  $ encoder register input and its wire, estimate
+
+* successive approximation: 1.5 ns after each latch clock edge from cycle start on, x moves by
+* the step against the decision and the step halves, in 0.5 ns windows of a 1 F integrator
+vupdate update 0 pulse(0 {search} {start*5n + 1.5n} 20p 20p 480p 5n)
+vx1_start x1_start 0 {x0}
+rx1 x1_start x1 1e12
+cx1 x1 0 1
+vm1_start m1_start 0 {first}
+rm1 m1_start m1 1e12
+cm1 m1 0 1
+bx1 0 x1 i = v(update)*2.7726e9*v(m1)*(v(q1) > v(vdd)/2 ? -1 : 1)
+bm1 m1 0 i = v(update)*1.3863e9*v(m1)
 
 .csparam vhalf = {vdd/2}
-.save v(t1) v(t31) v(q)
+.csparam last = {start + steps + 1}
+.csparam tstop = {(start + steps)*5n + 2.1n}
+.save v(th1p) v(th1n) v(t1) v(t31) v(plb)
 
 .control
-op
-let thr = v(t1) - v(t31)
-set thr1 = $&thr
+tran 10p $&tstop
 
-* ten halvings of +-20 mV, ten cycles each, decision read in the tenth
-* two cycles from the operating point leave mismatched samples up to 1.1 mV off the
-* staircase, which the tenth cycle brings within 0.2 mV
-set lo = -0.02
-set hi = 0.02
-foreach step 1 2 3 4 5 6 7 8 9 10
-  let mid = ($lo + $hi)/2
-  set mid = $&mid
-  alterparam thr1 = $thr1
-  alterparam x = $mid
-  reset
-  tran 5p 52.5n
-  meas tran qread find v(q) at=52.4n
-  if qread > vhalf
-    set hi = $mid
-  else
-    set lo = $mid
-  end
-end
-let offset_mv = ($lo + $hi)/2*1e3
+* offset: the comparator's input at the last latch clock edge, less T1 - T31
+meas tran tplb when v(plb)=$&vhalf fall=$&last
+let din = v(th1n) - v(th1p) - v(t1) + v(t31)
+meas tran dedge find din at=tplb
+let offset_mv = dedge*1e3
 echo "offset_mv = $&offset_mv"
 .endc
 .end
