@@ -150,3 +150,70 @@ the cascode line's decoupling goes to VSS so its diode charges it, and the
 start-up device also pulls the tail line down. The common-mode loop's
 capacitor is 1 pF in place of 2 pF, which doubles its slew rate and leaves a
 phase margin of 77 degrees (``cm_servo_loop``, tt).
+
+Converter deck run time
+-----------------------
+
+ngspice lowers trtol to 1 for the whole circuit as soon as an XSPICE device
+is present, and the encoder's bridges and d_cosim are such devices. They hold
+no analog charge, so ``set xtrtol=7`` restores the default truncation
+tolerance. Over a settled window of the ramp at ss (310 ns, 22 samples, reltol
+2e-3 in both) the CPU time fell from 1055 s to 487 s, the held differential
+values agreed within 0.38 mV and the codes were identical. The held common
+mode differed by up to 7.5 mV, because that window still included the loop's
+start-up. Both converter decks set it.
+
+Clock phases timed by the CLK level
+-----------------------------------
+
+The first generator opened hold on the falling CLK edge and ended it by a
+delay from the rising edge, so the track phase shrank with the CLK high time
+(0.94 ns at ss and 45 % duty) and the preamp window with the low time. The
+hold window now runs from the sampling edge to a delay after the latch clock,
+PR is released by a poly and MIM RC delay from the sampling edge, and the
+latches fire at the later of the rising CLK edge and a second RC delay from
+sampling. An RC delay moves about +32/-25 % over the corners here, much like a
+gate chain, so a latch clock timed only from sampling would have given up the
+tt and ff window to fit the ss frame. Every clock row holds at 45, 50 and
+55 % duty at tt, ss and ff (``clock_timing``, schematic).
+
+The hold node was a 4/4 NAND driving about 90 um of gate, which rose in
+342 ps at ss and delayed P1E by about 0.17 ns. It is an 8/8 NAND with a
+buffered copy for the latch and PR logic. The latch and reset phases rose in
+up to 111 ps at ss on their real loads, limited by their predrivers, and were
+fixed by tapered drivers and an OAI3 gate that folds the firing condition into
+one stage. The clock bench is loaded by the converter's own blocks now, in
+place of fixed capacitors.
+
+Preamp release kick on the T/H output
+-------------------------------------
+
+Releasing the preamps kicks the T/H output by up to 7.7 mV on the 0.3 V
+over-range steps, against a band of 6.4 mV, for about 0.35 ns. A settling
+time that counts the kick always ends about 0.36 ns after PR, so the margin
+between the T/H's settling and PR's release is taken from the settling
+reached before PR falls (``track_hold_settling.pr_margin_ns``). The locked
+settling row still counts the kick.
+
+Drawn slice
+-----------
+
+The first drawing used one routing channel per comparator and gave one
+preamp output about 6 fF more than the other, mostly from input and clock
+coupling, which put the extracted offset between 16 and 30 mV. Each
+comparator is now drawn as mirror-image halves with every differential pair
+swapped, and each pair's two tracks change places at the comparator's centre,
+which brings every pair within 0.5 fF. Ground shields between the tracks
+doubled the latch nodes' capacitance (2.04 ns at tt) and were dropped. A
+shared track that ended inside the last comparator coupled 3.1 fF more PLB
+onto one of its outputs, so every shared track now spans the whole slice.
+Routing the latch through the main channel put 16 to 28 fF on the StrongARM
+and SR nodes (1.42 ns at ss). A separate latch nmos row under a short local
+channel, the latch at each comparator's centre, straps that reach only their
+own stubs and the NOR pfets as series stacks brought the extracted decision
+time to 1.21 ns at ss.
+
+netgen compared the drawn lengths of the ladder segments with the schematic,
+so the slice's schematic lists the drawn bodies (1.79 um inside, 1.23 um at
+the heads) and its comment gives the tap regions and heads that make up the
+rest of hf_ladder's values.

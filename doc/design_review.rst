@@ -6,7 +6,9 @@ through it at the worst corner with real loads. The table keeps each fault
 found, its severity, the fix or the reason for none, and the test or run that
 covers it. A figure is written as ``bench.figure`` and rows are those of
 ``signoff/hagstone_flash.toml``. Cases 12 and 13 came from a second reading of
-the plan and were checked on the schematic.
+the plan and were checked on the schematic. Cases 14 to 24 came from reading
+the first cut's netlists and rerunning single benches, and cases 25 to 28 from
+a reading of the changed plan.
 
 .. list-table::
    :header-rows: 1
@@ -114,6 +116,111 @@ the plan and were checked on the schematic.
        preamps about 1 ns after sampling, once the T/H has settled.
      - row preamp_release (``preamp_gain.wrong_decisions``);
        ``clock_timing.pr_to_pl_ns`` (row clock_preamp_release)
+   * - 14
+     - major
+     - When PR released, the StrongARM's reset pulled the preamp outputs'
+       common mode from 0.59 to 0.37 V at tt (0.15 V at ff) through its
+       input gates, and 20 uA left it at 0.49 V (tt) by the next latch edge,
+       so the static preamp rows described a point never reached.
+     - Dummy pfets on the latch inputs, switched against the reset, return
+       most of that charge.
+     - rows preamp_clocked_gain_k1, preamp_clocked_gain_k31,
+       preamp_edge_cm_k1 and preamp_edge_cm_k31, at 45, 50 and 55 % duty
+   * - 15
+     - major
+     - The 2/0.15 output short left -24 mV across comparator 31 in track at
+       ff, which moved the end thresholds outward by 4.3 mV.
+     - A 12/0.15 lvt short.
+     - row end_thresholds (``preamp_gain.threshold_error_lsb``)
+   * - 16
+     - major
+     - The comparator benches started every hold from 0.45 V a side, where
+       the T/H sits at 0.29 V in track at ff and steps up 160 mV.
+     - The comparator benches are driven by their own T/H with its loop.
+     - row offset_real_th
+   * - 17
+     - major
+     - Latch figures were timed from PL, 190 ps after PLB falls, with PL
+       loaded by 1.2 pF against 150 fF in the converter.
+     - Every latch figure is timed from PLB at the latch, and every phase is
+       loaded as in the converter.
+     - row decision_time; ``clock_timing.pr_to_plb_ns`` (row
+       clock_preamp_release)
+   * - 18
+     - major
+     - At 45 % CLK high time the track phase was 0.94 ns at ss, and at 55 %
+       the T/H and preamp window lost 0.25 ns.
+     - Hold and PR are timed from the sampling edge, and the latches fire at
+       the later of the rising CLK edge and a delay from sampling.
+     - every clock row at 45, 50 and 55 % duty
+   * - 19
+     - minor
+     - From the CLK pin the T/H settled at 1.345 ns at ss and PR released
+       70 ps later (earlier than settling at tt and ff).
+     - PR is released by an RC delay from the sampling edge.
+     - row th_preamp_release_margin
+   * - 20
+     - minor
+     - The SR outputs were unloaded in every bench and in the converter.
+     - 20 fF of encoder input and wire on Q and QB.
+     - ``hf_adc`` and the comparator benches
+   * - 21
+     - major
+     - 400 ohm over 32 segments leaves 0.22 square a segment, and the kit's
+       poly model has no contact resistance, so heads in series with the
+       string or taps carrying current would move the end thresholds by
+       about 0.38 held LSB.
+     - One continuous strip with side-tab taps that carry no ladder current,
+       bodies sized with their tap regions, multi-row heads taken from the
+       end segments.
+     - ``tests/test_ladder_geometry.py`` (drawn taps within 0.02 LSB)
+   * - 22
+     - major
+     - The converter decks took about 3.6 s of CPU per simulated ns, because
+       ngspice lowers trtol to 1 when an XSPICE device is present.
+     - ``set xtrtol=7`` in both converter decks, checked at ss; the offset
+       bench is one transient a sample.
+     - run times in the README
+   * - 23
+     - minor
+     - The loop's sense node floats in the operating point, so VCMB started
+       at the rail and still drifted 3 mV at 200 ns.
+     - Start-up shown from a supply ramp; the converter benches wait 500 ns.
+     - row converter_startup_time
+   * - 24
+     - major
+     - Over eight mismatch draws at tt the bias reference ran from 8.8 to
+       13.4 uA, and the whole converter drew up to 29.9 mW.
+     - A matched core and output references built from the loads' own
+       units.
+     - rows bias_reference_sigma and power_over_mismatch (30 samples)
+   * - 25
+     - major
+     - At 55 % duty the window from PR's release to the latch clock is only
+       about 1.3 ns at ss, which caps the preamp's gain near 2.5.
+     - The latches fire at the later of the rising CLK edge and a delay from
+       sampling, which holds the ss window near 1.5 ns at every duty.
+     - rows preamp_clocked_gain_k1 and preamp_clocked_gain_k31 at 55 %
+   * - 26
+     - major
+     - Faults rerun their rows at every corner and sample after the main
+       phase, so a fault on a long row would add half an hour.
+     - The circuit fault is aimed at the bias bench, the layout fault at
+       the slice's LVS, and the two configurations run side by side.
+     - ``[[fault]]`` entries of both configurations
+   * - 27
+     - major
+     - One seed's offsets mix systematic and random parts, so the model
+       would double the random variance if it took them as systematic.
+     - Not built yet; the model takes both from the same command.
+     - model_linearity (pending)
+   * - 28
+     - moderate
+     - The slice's schematic would hold the preamp's wire-estimate
+       capacitors, which LVS refuses.
+     - The estimates moved up into ``hf_comparator``, which only the
+       schematic converter uses.
+     - LVS of ``signoff/hf_slice4.toml``
 
 Not a fault: the stretch offset of 3 mV is out of reach with these input
 devices, because the pairs alone give 3.5 mV.
