@@ -1,12 +1,12 @@
-.subckt hf_comparator_array outp outn
+.subckt hf_comparator_array vdd vss vbp vbpc pr pl plb outp outn
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ pr pl plb
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
 + q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
 + qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16
 + qb17 qb18 qb19 qb20 qb21 qb22 qb23 qb24 qb25 qb26 qb27 qb28 qb29 qb30 qb31
-+ vbp vbpc vdd vss
+* supplies first: ngspice 45 turned a supply port named like the vdd parameter at the end of
+* this long list into the parameter's value, which left every comparator unpowered
 
 * comparator k fires above (k-16) LSB; the T/H inverts, so outn drives inp
 xcmp1 outn outp t1 t31 pr pl plb q1 qb1 vbp vbpc vdd vss hf_comparator
