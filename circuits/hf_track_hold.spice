@@ -30,8 +30,8 @@ xsfp vdd holdp outp outp sky130_fd_pr__nfet_01v8_lvt w=160 l=0.25 ad=46.4 as=46.
 xsfn vdd holdn outn outn sky130_fd_pr__nfet_01v8_lvt w=160 l=0.25 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * sinks, 2.5 uA/um from vbn
-xsinkp outp vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 m=12 ad=29 as=29 pd=200.58 ps=200.58  $ about 3.5 mA at tt and 2.7 mA at ss -40 C (track_hold_settling.follower_ma); twelve fingers for the power row
-xsinkn outn vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 m=12 ad=29 as=29 pd=200.58 ps=200.58
+xsinkp outp vbn vss vss sky130_fd_pr__nfet_01v8 w=94 l=0.5 m=12 ad=27.26 as=27.26 pd=188.58 ps=188.58  $ about 3.3 mA at tt and 2.5 mA at ss -40 C (track_hold_settling.follower_ma), set by the power row
+xsinkn outn vbn vss vss sky130_fd_pr__nfet_01v8 w=94 l=0.5 m=12 ad=27.26 as=27.26 pd=188.58 ps=188.58
 
 * output lines along the comparator column
 coutp outp vss 200f  $ wire estimate

@@ -217,3 +217,64 @@ netgen compared the drawn lengths of the ladder segments with the schematic,
 so the slice's schematic lists the drawn bodies (1.79 um inside, 1.23 um at
 the heads) and its comment gives the tap regions and heads that make up the
 rest of hf_ladder's values.
+
+Preamp common mode kicked by the latch reset
+--------------------------------------------
+
+When the StrongARM resets, its input devices' channels vanish and pull the
+preamp outputs' common mode down by 0.10 V (ss) to 0.36 V (ff), and only about
+20 uA of spare preamp current is left to restore it, so the latch edge saw
+0.47 V in place of 0.58 V at tt. Two pfet_01v8_lvt dummies in the latch, three
+quarters of an input device each, form a matching channel as the latch enters
+reset, driven by a local buffer so that they do not load PLB. A full-size copy
+cost about 0.2 of gain at the latch edge at ss. The common mode at the latch
+edge is now within 22 to 51 mV of its static value (``preamp_gain``, first cut
+of the repair, with the first clock generator).
+
+Preamp output short
+-------------------
+
+The 2/0.15 short left about 20 mV across comparator 31's outputs in track at
+ff. A 12/0.15 nfet_01v8_lvt short leaves 3.8 mV, at about six times the load
+on PR.
+
+End thresholds remember the T/H's settling
+------------------------------------------
+
+The preamp's output time constant is 1.2 to 2.0 ns, and the unsettled part of
+each hold's step reaches the latch edge, which moves comparators 1 and 31 by
+up to 0.16 held LSB at ff and 0.13 at ss (0.13 mV with an ideal input step).
+PR now releases at least 0.1 ns after the T/H has settled at every corner, and
+``preamp_gain.threshold_error_lsb`` shows what remains.
+
+Comparator benches and the T/H's gain
+-------------------------------------
+
+Setting the overdrive at the T/H input with the nominal gain of 0.85 moved the
+held value at comparators 1 and 31 by up to 13 mV at ff, where the gain is
+0.822, and the decision bench failed there. The bench now finds each
+comparator's threshold before it applies the overdrive. A 3 pF capacitor
+standing for the other preamps on the benches' own T/H moved the offset of
+comparator 1 by 2.1 to 2.75 mV against 30 real preamps, and 1.8 pF brings it
+within 0.14 to 0.33 mV on two samples. The rest comes from the load preamps'
+own mismatch, which a capacitor cannot stand for.
+
+Comparator array in ngspice
+---------------------------
+
+With the supplies at the end of its 102 ports, ngspice 45 expanded every
+device of ``hf_comparator_array`` onto a node named ``{vdd}``, the value of
+the deck's vdd parameter, so all 31 comparators were unpowered while the deck
+ran without an error. The converter's supply bench showed it (19.0 mW at tt,
+preamp tails at 0 A). The array takes its supplies and biases first, which
+ngspice expands correctly.
+
+Converter power
+---------------
+
+With the repairs in, the converter drew 30.5 mW at tt in ``converter_supply``
+against 28 mW, with thirteen follower fingers. The kick-cancellation dummies
+cost 1.1 mW. Twelve follower fingers (about 3.5 mA a side at tt and 2.7 mA at
+ss) and preamp tails of 40 uA in place of 50 uA (three sink units a side
+instead of four, so the diode loads keep their 10 uA) bring it to 28.3 mW in
+that bench.

@@ -18,10 +18,10 @@ GRID = 0.005
 
 # device sizes: total width, length and fingers; keep these in step with the comparator's circuits
 PAIR = (80, 0.5, 10)          # hf_preamp input devices, drawn as two halves of five fingers
-TAIL = (20, 0.5, 5)           # hf_preamp tail source and cascode, m=5 of 4 um
+TAIL = (16, 0.5, 4)           # hf_preamp tail source and cascode, m=4 of 4 um
 REFERENCE_P = (4, 0.5, 1)     # hf_preamp sink reference source and cascode
 REFERENCE_N = (8, 2, 2)       # hf_preamp reference diode
-SINK = (8, 2, 2)              # hf_preamp sinks, four a side
+SINK = (8, 2, 2)              # hf_preamp sinks, three a side
 LOAD = (4, 1, 1)              # hf_preamp diode loads, lvt
 CROSS = (2, 1.25, 1)          # hf_preamp cross-coupled pair, lvt
 SHORT = (12, 0.15, 4)         # hf_preamp output short, lvt
@@ -375,7 +375,7 @@ def comparator():
         ("nor_r_p", SR_P, False, "qi", ("dec_n", "qbi"), "vdd"),
         ("buf_q_p", SR_P, False, "q", "qbi", "vdd"),
     ]
-    lower = [("sink", SINK, False, "pre_" + side, "vbn", "vss") for side in "pnnp"]
+    lower = [("sink", SINK, False, "pre_" + side, "vbn", "vss") for side in "pnp"]
     lower += [
         ("load_p", LOAD, True, "pre_p", "pre_p", "vss"),
         ("cross_p", CROSS, True, "pre_p", "pre_n", "vss"),
