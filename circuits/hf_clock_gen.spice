@@ -53,7 +53,7 @@ xholdb h hb vdd vss hf_clock_gen_inv wn=8 wp=16
 xholdbuf hb hbuf vdd vss hf_clock_gen_inv wn=8 wp=16
 
 * delays from the sampling edge
-xrpr hb prd vdd vss hf_clock_gen_rc l=57 w=7.55  $ at least 0.1 ns after t/h settling at every corner (th_preamp_release_margin)
+xrpr hb prd vdd vss hf_clock_gen_rc l=66 w=7.55  $ at least 0.1 ns after t/h settling at every corner (th_preamp_release_margin)
 xrpl hb pld vdd vss hf_clock_gen_rc l=104 w=9.05  $ sets the latch edge at ss only (clock_timing)
 
 * decision delay, latch clock edge to the end of hold

@@ -92,7 +92,7 @@ minutes each.
 | VDD, VSS | supply | 1.71 to 1.89 V, one supply for analog and logic |
 | VINP, VINN | analog in | 1.0 Vpp differential full scale, common mode 0.90 V |
 | VREFP, VREFN | analog in | ladder ends, 0.70 V and 0.20 V, about 1.25 mA |
-| CLK | digital in | 200 MHz, sampled on the falling edge |
+| CLK | digital in | 200 MHz, high for 45 to 55 % of the period, sampled on the falling edge |
 | RST_N | digital in | encoder reset, active low |
 | D[4:0] | digital out | offset binary, registered, two clock cycles of latency |
 
@@ -126,11 +126,12 @@ tt, ss and ff) to `build/tables/`. Every size in `circuits/` cites them.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block (`hf_*.spice`); `hf_comparator` and `hf_adc` are compositions |
-| `benches/` | plain ngspice testbenches, one a bench of the configuration |
+| `circuits/` | one SPICE subcircuit a block (`hf_*.spice`); `hf_comparator`, `hf_comparator_array`, `hf_slice4` and `hf_adc` are compositions |
+| `benches/` | plain ngspice testbenches, one a bench of the configurations |
+| `layout/` | the gdstk script that draws the four-comparator slice (`make layout`) |
 | `rtl/` | the encoder (`encoder.sv`) |
 | `hagstone/` | the measurement code (SNDR, SFDR, codes, DNL and INL) |
-| `scripts/` | the sizing-table generator |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code |
-| `doc/` | error budget, design review and design notes |
+| `scripts/` | the sizing-table generator, the datasheet plots and the layout picture |
+| `signoff/` | the configurations, the locked limits, the pending list and the crossing corners (`signoff/crossings/`, run by `make crossings`, outside CI) |
+| `tests/` | pytest tests of the measurement code and of the drawn ladder's tap positions; `tests/faults/` holds the planted faults |
+| `doc/` | error budget, design review, design notes, the crossings table and plots |
