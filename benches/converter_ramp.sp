@@ -3,7 +3,7 @@ whole converter on a slow ramp
 .include $ROOT/circuits/hf_adc.spice
 
 .param tsample=5n
-.param tstart=500n
+.param tstart=420n
 .param nramp=142
 .param tramp={nramp*tsample}
 .param vspan=1.1

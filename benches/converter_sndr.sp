@@ -5,7 +5,7 @@ whole converter, coherent sine near Nyquist
 .param tsample=5n
 .param fin=95.3125meg
 .param amplitude={0.5*pow(10, -0.5/20)}
-.param twarm=500n
+.param twarm=420n
 .param npoints=128
 .param latency=3
 

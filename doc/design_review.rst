@@ -185,7 +185,7 @@ a reading of the changed plan.
      - minor
      - The loop's sense node floats in the operating point, so VCMB started
        at the rail and still drifted 3 mV at 200 ns.
-     - Start-up shown from a supply ramp; the converter benches wait 500 ns.
+     - Start-up shown from a supply ramp; the converter benches wait 420 ns.
      - row converter_startup_time
    * - 24
      - major
