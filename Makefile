@@ -28,28 +28,24 @@ build/layout/hf_slice4.gds: layout/hf_slice4.py circuits/hf_ladder.spice
 
 # its picture, through KLayout's own Python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-layout-png: build/layout/hf_slice4.png
+layout-png: doc/slice_layout.png
 
-build/layout/hf_slice4.png: build/layout/hf_slice4.gds scripts/layout_png.py
-	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
+doc/slice_layout.png: build/layout/hf_slice4.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@ 1600
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 check: build test signoff
 
-# every configuration, whole and side by side, the slice with a quarter of the cores;
-# the last line of each run is its verdict
-SLICE_JOBS := $(shell n=$$(( $(JOBS) / 4 )); [ $$n -ge 1 ] || n=1; echo $$n)
-MAIN_JOBS := $(shell n=$$(( $(JOBS) - $(SLICE_JOBS) )); [ $$n -ge 1 ] || n=1; echo $$n)
-
+# every configuration, whole and side by side; the slice's configuration ends within minutes,
+# so both take every core rather than leave a share idle; the last line of each run is its verdict
 signoff: build
 	mkdir -p build
 	status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    jobs=$(MAIN_JOBS); [ $$name = hf_slice4 ] && jobs=$(SLICE_JOBS); \
-	    signoff run -j $$jobs $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	    signoff run -j $(JOBS) $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
 	done; \
 	for entry in $$pids; do \
 	    wait $${entry%%:*} || status=1; \

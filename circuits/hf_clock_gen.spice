@@ -102,8 +102,8 @@ xl2 pli pl vdd vss hf_clock_gen_inv wn=32 wp=64  $ the latches run on plb; pl on
 
 * preamp reset: low from the release delay until the end of hold
 xr0 hbuf prd prn vdd vss hf_clock_gen_nand2 wn=12 wp=12
-xr1 prn rb vdd vss hf_clock_gen_inv wn=16 wp=32
-xr2 rb pr vdd vss hf_clock_gen_inv wn=50 wp=100
+xr1 prn rb vdd vss hf_clock_gen_inv wn=28 wp=56
+xr2 rb pr vdd vss hf_clock_gen_inv wn=80 wp=200  $ 0.6 pF of lvt output shorts on pr (clock_timing edges)
 
 * encoder clock
 xpe c pe vdd vss hf_clock_gen_inv wn=2 wp=4

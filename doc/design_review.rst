@@ -52,7 +52,7 @@ a reading of the changed plan.
        mid-scale.
      - P2 falls one delay line after PL, longer than the slowest decision.
      - ``comparator_decision`` with the input reversing when P2 falls (rows
-       decision_errors, p2_after_decision); ``clock_timing.pl_to_p2_ns``
+       decision_errors, p2_after_decision); ``clock_timing.plb_to_p2_ns``
    * - 5
      - major
      - In track the far comparators' preamps are fully steered and do not
@@ -112,10 +112,10 @@ a reading of the changed plan.
      - A preamp released at the sampling edge is driven the wrong way while
        the T/H output moves from its track value, and with a slow output it
        has not recovered at PL, so comparator 31 decides wrong at 8 mV.
-     - PR is the CLK delayed by the hold extension, so it releases the
-       preamps about 1 ns after sampling, once the T/H has settled.
+     - PR is released by an RC delay from the sampling edge, once the T/H
+       has settled (row th_preamp_release_margin).
      - row preamp_release (``preamp_gain.wrong_decisions``);
-       ``clock_timing.pr_to_pl_ns`` (row clock_preamp_release)
+       ``clock_timing.pr_to_plb_ns`` (row clock_preamp_release)
    * - 14
      - major
      - When PR released, the StrongARM's reset pulled the preamp outputs'

@@ -124,11 +124,14 @@ Comparators and ladder
      - tap error at PL 0.1 LSB
      - ``converter_ramp.tap_error_lsb``
    * - Hold-phase timing
-     - T/H 1.0 ns, preamp released 0.9 ns after sampling, latches fire
-       2.5 ns after sampling, P2 falls only after the slowest decision
-     - at every corner
-     - ``clock_timing.pl_to_p2_ns`` against
-       ``comparator_decision.decision_ns``, ``clock_timing.track_ns``
+     - T/H settled within 1.0 ns of sampling; PR released by an RC delay
+       from sampling, at least 0.1 ns after the T/H has settled; latches
+       fired at the later of the rising CLK edge and a second delay from
+       sampling; P2 falls only after the slowest decision
+     - at every corner, at 45, 50 and 55 % duty
+     - ``clock_timing.plb_to_p2_ns`` against
+       ``comparator_decision.decision_ns``, ``clock_timing.track_ns``,
+       ``track_hold_settling.pr_margin_ns``
 
 Static linearity
 ----------------
