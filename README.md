@@ -24,66 +24,84 @@ clock come from outside the macro.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from one
-`signoff run` on a clean clone (`make check`, with the circuits and benches of
-this commit), at the corners of
+The figures below are from one clean-clone run of `.ci/run` (`make check`) on
+the commit that set the converter benches' 420 ns wait, at the corners of
 `signoff/hagstone_flash.limits.toml`: tt (1.80 V, 27 C), ss (1.71 V, -40 C,
-high R and C) and ff (1.89 V, 85 C, low R and C). The offset sigma is over 30
-fixed-seed mismatch samples at tt. The table gives the worst corner where a
-row holds at every corner.
+high R and C) and ff (1.89 V, 85 C, low R and C). They are from the schematic,
+except the drawn slice's rows, which are from its extracted layout. Mismatch
+rows use 30 fixed-seed samples at tt. After that run the PR driver was
+enlarged for the clock edges, and `clock_timing` and `track_hold_settling`
+were rerun with `signoff sim` at the corners named in the table.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Codes seen on a 1.2 Vpp ramp (`converter_ramp.codes_seen`) | all 32, at tt and at every corner | 32 / 32 / 32 (tt/ss/ff) | met |
+| Codes seen on a 1.1 Vpp ramp (`converter_ramp.codes_seen`) | all 32, at tt and at every corner | 32 / 32 / 32 (tt/ss/ff) | met |
 | Code decreases on the rising ramp (`converter_ramp.backsteps`) | none | 0 / 0 / 0 | met |
-| Ramp density (`converter_ramp.samples_per_lsb`) | at least 4 | 4.11 | met |
-| SNDR at 95.3125 MHz, -0.5 dBFS, 128 points (`converter_sndr.sndr_db`) | at least 27 dB at tt | 30.9 dB at tt (31.5 dB at ss, from `signoff sim`) | met (stretch 29 dB met) |
-| Power, ladder included (`converter_sndr.power_mw`) | at most 28 mW at tt | 25.8 mW at tt (19.7 mW at ss) | met |
-| Comparator offset sigma (`comparator_offset.offset_mv`) | at most 5 mV | 3.30 mV | met (stretch 3 mV missed) |
-| Decision time at 8 mV (`comparator_decision.decision_ns`) | at most 1.2 ns | 0.24 / 0.31 / 0.19 ns (tt/ss/ff) | met |
-| T/H settling from the sampling instant (`track_hold_settling.settle_ns`) | at most 1.0 ns | 0.75 / 0.87 / 0.62 ns | met |
-| T/H SFDR at 95.3125 MHz (`track_hold_sfdr.sfdr_db`) | at least 38 dB | 61.9 / 49.2 / 52.2 dB | met |
-| CM loop phase margin (`cm_servo_loop.phase_margin_deg`) | at least 60 deg | 82.0 / 82.2 / 81.7 deg | met |
+| Ramp density (`converter_ramp.samples_per_lsb`) | at least 4 | 4.03 | met |
+| SNDR at 95.3125 MHz, -0.5 dBFS, 128 points (`converter_sndr.sndr_db`) | at least 27 dB at tt | 31.5 dB | met (stretch 29 dB met) |
+| Power, ladder included (`converter_sndr.power_mw`) | at most 28 mW at tt | 26.97 mW | met |
+| Comparator offset sigma (`comparator_offset.offset_mv`) | at most 5 mV | 3.88 mV (schematic comparator) | met (stretch 3 mV missed) |
+| Decision time at 8 mV from PLB (`comparator_decision.decision_ns`) | at most 1.2 ns | 0.50 / 0.68 / 0.40 ns (schematic comparator) | met |
+| Drawn slice, decision time at 8 mV (`slice_decision.decision_ns`) | at most 1.2 ns | 0.80 / 1.14 / 0.62 ns, extracted | met |
+| Drawn slice, Magic and KLayout DRC, netgen LVS | clean, match | clean, match, 25,502 um^2 | met |
+| T/H settling from the sampling instant (`track_hold_settling.settle_ns`) | at most 1.0 ns | 0.74 / 0.94 / 0.59 ns (ff 0.86 ns after the PR driver change) | met |
+| T/H SFDR at 95.3125 MHz (`track_hold_sfdr.sfdr_db`) | at least 38 dB | 62.5 / 50.1 / 52.2 dB | met |
+| CM loop phase margin (`cm_servo_loop.phase_margin_deg`) | at least 60 deg | 79.6 / 80.5 / 78.8 deg | met |
 | Bias start-up after a 1 us supply ramp (`bias_startup.startup_us`) | at most 1.0 us | 0 (up before the ramp ends) | met |
+| Converter start-up, VCMB within 1 mV (`converter_startup.startup_ns`) | at most 400 ns after a 100 ns ramp | 295 / 285 / 365 ns | met |
+| Bias reference over mismatch (`converter_supply.iref_ua`) | sigma at most 3 % of the mean | 2.1 % | met |
+| Power in every mismatch sample (`converter_supply.power_mw`) | at most 28 mW | 25.99 to 28.15 mW, four samples over | pending |
 | DNL and INL, 95th percentile of 100 model instances | 0.9 and 0.7 LSB | not built | pending |
 | Encoder bench and flow | 0 failures, no negative slack | not built | pending |
 
-The project's own rows (preamp gain and margin, clock gaps, T/H gain, switch
-resistance and others) are in `signoff/hagstone_flash.toml`, and every row not
-met is listed with its figure in `signoff/pending`. The main misses are the
-preamp's output time constant (1.38 ns at tt against 0.3 ns), the clock edges
-and non-overlap gaps (90 to 139 ps against 60 and 80 ps), the T/H gain at ff
-(0.82 against 0.85) and the ladder tap error at the latch clock edge at ff
-(0.14 held LSB against 0.1).
+The project's own rows (preamp gain at the latch edge, clock timing at 45, 50
+and 55 % duty, T/H gain and others) are in `signoff/hagstone_flash.toml`, and
+every row not met is listed with its figure in `signoff/pending`. The main
+misses are the preamp's gain at the latch edge (1.29 at ss against 2.0, and
+1.85 at tt at 55 % duty), its output time constant (1.1 to 2.1 ns against
+0.3 ns), the end thresholds at ss (0.077 held LSB against 0.05), the T/H gain
+at ff (0.827 against 0.85), the track time constant at ss (158.5 ps against
+150 ps) and the ladder tap error at the latch edge at ff (0.135 held LSB
+against 0.1). The phase edges missed in that run (92 ps at ss) and were 59 ps
+at ss and 53 ps at tt after the PR driver change (`signoff sim`, 50 % duty).
+The crossing corners are in `doc/crossings.rst`.
 
 The settling row is timed from the sampling instant, the rise of the early
-switch's gate. The clock generator adds 0.40 ns (tt) to 0.50 ns (ss) from the
-CLK pin to that edge. This latency moves the whole hold frame and is printed
-apart as `track_hold_settling.clk_settle_ns` (1.14 / 1.34 / 0.96 ns from the
-CLK pin).
+switch's gate. The clock generator adds 0.39 ns (tt) to 0.48 ns (ss) from the
+CLK pin to that edge, and this latency moves the whole hold frame.
+
+The drawn slice holds four comparators with the ladder segments T14 to T18,
+dummy segments and dummy devices, each preamp's two input pairs in a common
+centroid, and is built by `layout/hf_slice4.py` (`make layout`).
+
+![The drawn four-comparator slice](doc/slice_layout.png)
 
 ![Output code against the held input on the typical ramp](doc/ramp_tt.png)
 
 ![Output spectrum at 95.3125 MHz, typical](doc/spectrum_tt.png)
 
-The two plots are made by `scripts/plots.py` (`make plots`) from the records of
-the same run.
+The ramp and spectrum plots are made by `scripts/plots.py` (`make plots`) from
+the records of a sign-off run and were not remade for this table. The layout
+picture is made by `scripts/layout_png.py` (`make layout-png`).
 
 ## Run times
 
-The converter runs are the longest of the sign-off, because XSPICE's bridges
-to the encoder double the number of time points through every clock edge.
-Each is one ngspice thread with KLU, measured as wall time on an 8-core machine
-while the rest of the sign-off ran beside it.
+Each converter run is one ngspice thread with KLU and `set xtrtol=7`, measured
+as wall time in the clean-clone run on an 8-core machine while the rest of the
+sign-off ran beside it.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| converter_ramp (1.01 us) | 60 min | 64 min | 56 min |
-| converter_sndr (0.86 us) | 45 min | 56 min (`signoff sim`) | not run |
+| converter_ramp (1.15 us) | 31 min | 31 min | 30 min |
+| converter_sndr (1.08 us) | 33 min | not run | not run |
+| converter_startup (0.8 us) | 16 min | 17 min | 16 min |
+| converter_supply (30 samples) | about 1 min each | | |
 
-A whole `make check` took about 75 minutes on that machine, against an aim of
-30 minutes. The comparator offset row adds 30 mismatch samples of about 3.4
-minutes each.
+The whole `.ci/run` took 63 minutes of wall time and 370 minutes of CPU time
+on that machine, against an aim of 30 and a limit of 45 minutes. The slice's
+configuration ends within about 10 minutes of it. Since then both
+configurations run on every core and the long project rows come first among
+the project's own, which has not been timed yet.
 
 ## Ports
 
@@ -106,12 +124,14 @@ The project needs these tools on the PATH:
 - ngspice 45 with XSPICE and its Icarus Verilog co-simulation library
   (`ivlng.so`, used by `d_cosim`), and Icarus Verilog (`iverilog`).
 - The SKY130 PDK (sky130A) under `$PDK_ROOT`.
-- Python 3 with NumPy and pytest (`.ci/run` installs the pinned versions).
+- Python 3 with NumPy, pytest and gdstk (`.ci/run` installs the pinned
+  versions), and KLayout's Python (`$PYTHON_EXE`) for the layout picture.
 
 On a fresh machine two commands do all the set-up and the runs. The first
-builds the encoder and the sizing tables, then runs the whole converter at
-typical and prints its codes and SNDR. The second is the test command: it runs
-the pytest suite and then `signoff run` on every configuration in `signoff/`.
+builds the encoder, the sizing tables and the slice's layout, then runs the
+whole converter at typical and prints its codes and SNDR. The second is the
+test command: it runs the pytest suite and then `signoff run` on every
+configuration in `signoff/` (the converter's and the drawn slice's).
 
 ```
 make converter
