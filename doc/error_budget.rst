@@ -107,9 +107,11 @@ Comparators and ladder
      - Budget
      - Checked by
    * - Comparator offset
-     - sqrt(2 sigma_pair^2 + sigma_load^2 + (sigma_latch/G)^2) =
-       sqrt(2 x 2.5^2 + 1.0^2 + (6/2.5)^2) = 4.4 mV, with 10.9 mV um for
-       each pfet_01v8_lvt input device of 40 um^2
+     - sqrt(2 sigma_pair^2 + sigma_load^2 + (sigma_latch/G)^2), with
+       10.9 mV um for each pfet_01v8_lvt input device of 40 um^2 and G the
+       gain measured at the latch edge (``preamp_gain.clocked_gain_k1``):
+       4.7 mV at tt (G = 2.09) and 5.9 mV at ss (G = 1.29), against 4.4 mV
+       at the planned G of 2.5. The 30-sample run at tt gives 3.88 mV.
      - 4.5 mV design, 5 mV specified
      - ``comparator_offset.offset_mv`` over 30 mismatch samples
    * - Ladder mismatch
