@@ -278,3 +278,13 @@ cost 1.1 mW. Twelve follower fingers (about 3.5 mA a side at tt and 2.7 mA at
 ss) and preamp tails of 40 uA in place of 50 uA (three sink units a side
 instead of four, so the diode loads keep their 10 uA) bring it to 28.3 mW in
 that bench.
+
+PR edge after the comparator repairs
+------------------------------------
+
+The 12/0.15 lvt output shorts of the repaired preamps put about 0.6 pF on PR,
+and its rising edge slowed to 80 ps at tt and 92 ps at ss against 60 ps (the
+clean-clone run of the converter configuration). The PR driver's last two
+stages are now 28/56 and 80/200, which gives 53 ps at tt and 59 ps at ss at
+45, 50 and 55 % duty (``clock_timing`` with ``signoff sim``), and the PR
+margin at ff is 0.159 ns (``track_hold_settling``, ff).
