@@ -1,14 +1,15 @@
-comparator decision time at 8 mV, comparators 1, 16 and 31
+comparator decision time at 8 mV, comparators 1, 16 and 31 on three drawn slices
 
 .param duty = 0.5
-.param used = 3
+.param used = 12
 .param th_gain = 0.85
 .param od = 8m
 .param x0 = 0
 .param first = 16m
 .param search = 1
 .param start = 6
-.param steps = 12
+* eight halvings from 16 mV end on a 0.125 mV step, far below the 8 mV overdrive
+.param steps = 8
 .param cycles = 4
 
 vsup vdd 0 {vdd}
@@ -36,18 +37,19 @@ xload_reset 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={4*(31 - used)} ad=0.
 xload_kick_p vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m={31 - used} ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_kick_n 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={31 - used} ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* every comparator sits on its own track-and-hold, so that it sees the T/H's track level,
+* every slice sits on its own track-and-hold, so that it sees the T/H's track level,
 * sampling step and settling; the first T/H's common-mode loop sets vcmb for all of them,
-* and 1.8 pF on each T/H output stands for the other preamps' inputs, which offset_real_th
-* compares with 30 real preamps (3 pF moved the offset 2.1 mV from them at tt)
+* and 1.62 pF on each T/H output stands for the other 27 preamps' inputs (offset_real_th)
 xloop vcmb t16 th1p th1n pr vbn vbp vdd 0 hf_cm_loop
 
-* the other T/Hs switch on copies of the phases, so the clock drives one T/H as in the converter
-bp1c p1c 0 v = v(p1)
-bp1bc p1bc 0 v = v(p1b)
-bp1ebc p1ebc 0 v = v(p1eb)
-bp2c p2c 0 v = v(p2)
-bp2bc p2bc 0 v = v(p2b)
+* the other T/Hs switch on clock generators of their own, so each clock generator drives one
+* T/H as in the converter; their PR and latch clocks are left unloaded
+xclock16 clk p1_16 p1b_16 p1eb_16 p2_16 p2b_16 pr_16 pl_16 plb_16 pe_16 vdd 0 hf_clock_gen
+xclock31 clk p1_31 p1b_31 p1eb_31 p2_31 p2b_31 pr_31 pl_31 plb_31 pe_31 vdd 0 hf_clock_gen
+
+* the slices' segments lie beside the ladder's own across their taps, which halves the tap
+* spacing inside each slice, and the low slice's bottom tap is left open; every threshold is
+* searched and every figure is taken against the taps
 
 * each comparator's threshold is found first, as in comparator_offset, because the T/H's gain
 * moves the held value away from T(k) - T(32-k) by up to 13 mV at comparators 1 and 31 (ff)
@@ -59,17 +61,22 @@ bupdate update 0 v = v(update_train)*(time < {(start + steps)*5n} ? 1 : 0)
 valt alt_train 0 pulse(-1 1 1n 20p 20p {5n - 20p} 10n)
 balt alt 0 v = v(alt_train)*(time > {(start + steps)*5n + 1n} ? 1 : 0)
 
-.include $ROOT/circuits/hf_comparator.spice
 bin1p in1p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x1) + v(alt)*{od})/(2*{th_gain})
 bin1n in1n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x1) + v(alt)*{od})/(2*{th_gain})
 rin1p in1p_s in1p 50
 rin1n in1n_s in1n 50
 xth1 in1p in1n th1p th1n p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
-cth1p th1p 0 1.8p
-cth1n th1n 0 1.8p
-xcmp1 th1n th1p t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
-cq1 q1 0 20f  $ encoder register input and its wire, estimate
-cqb1 qb1 0 20f  $ encoder register input and its wire, estimate
+cth1p th1p 0 1.62p
+cth1n th1n 0 1.62p
+xslice_low th1n th1p open_low t1 t2 t3 t4 t31 t30 t29 t28 pr pl plb q1 q2 q3 q4 qb1 qb2 qb3 qb4 vbp vbpc vdd 0 hf_slice4
+cq1 q1 0 20f  $ wire estimate
+cq2 q2 0 20f  $ wire estimate
+cq3 q3 0 20f  $ wire estimate
+cq4 q4 0 20f  $ wire estimate
+cqb1 qb1 0 20f  $ wire estimate
+cqb2 qb2 0 20f  $ wire estimate
+cqb3 qb3 0 20f  $ wire estimate
+cqb4 qb4 0 20f  $ wire estimate
 vx1_start x1_start 0 {x0}
 rx1 x1_start x1 1e12
 cx1 x1 0 1
@@ -83,12 +90,18 @@ bin16p in16p_s 0 v = {vcmi} + (0 + v(x16) + v(alt)*{od})/(2*{th_gain})
 bin16n in16n_s 0 v = {vcmi} - (0 + v(x16) + v(alt)*{od})/(2*{th_gain})
 rin16p in16p_s in16p 50
 rin16n in16n_s in16n 50
-xth16 in16p in16n th16p th16n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
-cth16p th16p 0 1.8p
-cth16n th16n 0 1.8p
-xcmp16 th16n th16p t16 t16 pr pl plb q16 qb16 vbp vbpc vdd 0 hf_comparator
-cq16 q16 0 20f  $ encoder register input and its wire, estimate
-cqb16 qb16 0 20f  $ encoder register input and its wire, estimate
+xth16 in16p in16n th16p th16n p1_16 p1b_16 p1eb_16 p2_16 p2b_16 vcmb vbn vdd 0 hf_track_hold
+cth16p th16p 0 1.62p
+cth16n th16n 0 1.62p
+xslice_mid th16n th16p t14 t15 t16 t17 t18 t17 t16 t15 t14 pr pl plb q15 q16 q17 q18 qb15 qb16 qb17 qb18 vbp vbpc vdd 0 hf_slice4
+cq15 q15 0 20f  $ wire estimate
+cq16 q16 0 20f  $ wire estimate
+cq17 q17 0 20f  $ wire estimate
+cq18 q18 0 20f  $ wire estimate
+cqb15 qb15 0 20f  $ wire estimate
+cqb16 qb16 0 20f  $ wire estimate
+cqb17 qb17 0 20f  $ wire estimate
+cqb18 qb18 0 20f  $ wire estimate
 vx16_start x16_start 0 {x0}
 rx16 x16_start x16 1e12
 cx16 x16 0 1
@@ -102,12 +115,18 @@ bin31p in31p_s 0 v = {vcmi} + (v(t31) - v(t1) + v(x31) + v(alt)*{od})/(2*{th_gai
 bin31n in31n_s 0 v = {vcmi} - (v(t31) - v(t1) + v(x31) + v(alt)*{od})/(2*{th_gain})
 rin31p in31p_s in31p 50
 rin31n in31n_s in31n 50
-xth31 in31p in31n th31p th31n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
-cth31p th31p 0 1.8p
-cth31n th31n 0 1.8p
-xcmp31 th31n th31p t31 t1 pr pl plb q31 qb31 vbp vbpc vdd 0 hf_comparator
-cq31 q31 0 20f  $ encoder register input and its wire, estimate
-cqb31 qb31 0 20f  $ encoder register input and its wire, estimate
+xth31 in31p in31n th31p th31n p1_31 p1b_31 p1eb_31 p2_31 p2b_31 vcmb vbn vdd 0 hf_track_hold
+cth31p th31p 0 1.62p
+cth31n th31n 0 1.62p
+xslice_high th31n th31p t27 t28 t29 t30 t31 t4 t3 t2 t1 pr pl plb q28 q29 q30 q31 qb28 qb29 qb30 qb31 vbp vbpc vdd 0 hf_slice4
+cq28 q28 0 20f  $ wire estimate
+cq29 q29 0 20f  $ wire estimate
+cq30 q30 0 20f  $ wire estimate
+cq31 q31 0 20f  $ wire estimate
+cqb28 qb28 0 20f  $ wire estimate
+cqb29 qb29 0 20f  $ wire estimate
+cqb30 qb30 0 20f  $ wire estimate
+cqb31 qb31 0 20f  $ wire estimate
 vx31_start x31_start 0 {x0}
 rx31 x31_start x31 1e12
 cx31 x31 0 1

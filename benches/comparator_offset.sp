@@ -1,13 +1,14 @@
-comparator 1 input offset, one transient successive approximation
+comparator 1 input offset on the drawn slice, one transient successive approximation
 
 .param duty = 0.5
-.param used = 1
+.param used = 4
 .param th_gain = 0.85
 .param x0 = 0
 .param first = 16m
 .param search = 1
 .param start = 6
-.param steps = 12
+* eight halvings from 16 mV end on a 0.125 mV step, which moved sample 2 by 0.04 mV from twelve
+.param steps = 8
 
 vsup vdd 0 {vdd}
 
@@ -34,24 +35,31 @@ xload_reset 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={4*(31 - used)} ad=0.
 xload_kick_p vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m={31 - used} ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_kick_n 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={31 - used} ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* every comparator sits on its own track-and-hold, so that it sees the T/H's track level,
-* sampling step and settling; the first T/H's common-mode loop sets vcmb for all of them,
-* and 1.8 pF on each T/H output stands for the other preamps' inputs, which offset_real_th
-* compares with 30 real preamps (3 pF moved the offset 2.1 mV from them at tt)
+* the slice sits on its own track-and-hold, so that it sees the T/H's track level, sampling
+* step and settling, and 1.62 pF on each T/H output stands for the other 27 preamps' inputs,
+* which offset_real_th compares with 27 real preamps
 xloop vcmb t16 th1p th1n pr vbn vbp vdd 0 hf_cm_loop
 
-* comparator 1, its T/H's input at (T1 - T31 + x)/0.85
-.include $ROOT/circuits/hf_comparator.spice
+* comparators 1 to 4 on the drawn slice, its T/H's input at (T1 - T31 + x)/0.85; the slice's
+* segments lie beside the ladder's own across T1 to T4, and its bottom tap is left open
 bin1p in1p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x1))/(2*{th_gain})
 bin1n in1n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x1))/(2*{th_gain})
 rin1p in1p_s in1p 50
 rin1n in1n_s in1n 50
 xth1 in1p in1n th1p th1n p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
-cth1p th1p 0 1.8p
-cth1n th1n 0 1.8p
-xcmp1 th1n th1p t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
-cq1 q1 0 20f  $ encoder register input and its wire, estimate
-cqb1 qb1 0 20f  $ encoder register input and its wire, estimate
+cth1p th1p 0 1.62p
+cth1n th1n 0 1.62p
+xslice th1n th1p open0 t1 t2 t3 t4 t31 t30 t29 t28 pr pl plb q1 q2 q3 q4 qb1 qb2 qb3 qb4 vbp vbpc vdd 0 hf_slice4
+
+* encoder register inputs and their wires
+cq1 q1 0 20f  $ wire estimate
+cq2 q2 0 20f  $ wire estimate
+cq3 q3 0 20f  $ wire estimate
+cq4 q4 0 20f  $ wire estimate
+cqb1 qb1 0 20f  $ wire estimate
+cqb2 qb2 0 20f  $ wire estimate
+cqb3 qb3 0 20f  $ wire estimate
+cqb4 qb4 0 20f  $ wire estimate
 
 * successive approximation: 1.5 ns after each latch clock edge from cycle start on, x moves by
 * the step against the decision and the step halves, in 0.5 ns windows of a 1 F integrator
@@ -71,7 +79,7 @@ bm1 m1 0 i = v(update)*1.3863e9*v(m1)
 .save v(th1p) v(th1n) v(t1) v(t31) v(plb)
 
 .control
-tran 10p $&tstop
+tran 10p $&tstop 0 50p
 
 * offset: the comparator's input at the last latch clock edge, less T1 - T31
 meas tran tplb when v(plb)=$&vhalf fall=$&last

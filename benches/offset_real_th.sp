@@ -1,7 +1,7 @@
-comparator 1 offset on a T/H loaded by real preamps against the bench's capacitor estimate
+comparator 1 of the drawn slice, offset on a T/H loaded by real preamps against the bench's capacitor estimate
 
 .param duty = 0.5
-.param used = 1
+.param used = 4
 .param th_gain = 0.85
 .param x0 = 0
 .param first = 16m
@@ -35,73 +35,72 @@ xload_reset 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={4*(31 - used)} ad=0.
 xload_kick_p vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m={31 - used} ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_kick_n 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={31 - used} ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* every comparator sits on its own track-and-hold, so that it sees the T/H's track level,
-* sampling step and settling; the first T/H's common-mode loop sets vcmb for all of them,
-* and 1.8 pF on each T/H output stands for the other preamps' inputs, which offset_real_th
-* compares with 30 real preamps (3 pF moved the offset 2.1 mV from them at tt)
+* the slice sits on a T/H with 1.62 pF on each output for the other 27 preamps' inputs, as in
+* comparator_offset, or on a second T/H loaded by those 27 preamps; the first T/H's
+* common-mode loop sets vcmb for both
 xloop vcmb t16 th1p th1n pr vbn vbp vdd 0 hf_cm_loop
 
-* the other T/Hs switch on copies of the phases, so the clock drives one T/H as in the converter
-bp1c p1c 0 v = v(p1)
-bp1bc p1bc 0 v = v(p1b)
-bp1ebc p1ebc 0 v = v(p1eb)
-bp2c p2c 0 v = v(p2)
-bp2bc p2bc 0 v = v(p2b)
+* the second T/H switches on a clock generator of its own, so each clock generator drives one
+* T/H as in the converter; its PR drives the load preamps
+xclock2 clk p1_2 p1b_2 p1eb_2 p2_2 p2b_2 pr_2 pl_2 plb_2 pe_2 vdd 0 hf_clock_gen
 
-* comparator 1 as in comparator_offset, switched to the second T/H when loaded = 1
-.include $ROOT/circuits/hf_comparator.spice
+* the slice as in comparator_offset, switched to the second T/H when loaded = 1
 bin1p in1p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x1))/(2*{th_gain})
 bin1n in1n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x1))/(2*{th_gain})
 rin1p in1p_s in1p 50
 rin1n in1n_s in1n 50
 xth1 in1p in1n th1p th1n p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
-cth1p th1p 0 1.8p
-cth1n th1n 0 1.8p
+cth1p th1p 0 1.62p
+cth1n th1n 0 1.62p
 rsel1p th1n sel_p {1 + 1e9*loaded}
 rsel1n th1p sel_n {1 + 1e9*loaded}
 rsel2p th2n sel_p {1 + 1e9*(1 - loaded)}
 rsel2n th2p sel_n {1 + 1e9*(1 - loaded)}
-xcmp1 sel_p sel_n t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
-cq1 q1 0 20f  $ encoder register input and its wire, estimate
-cqb1 qb1 0 20f  $ encoder register input and its wire, estimate
+xslice sel_p sel_n open0 t1 t2 t3 t4 t31 t30 t29 t28 pr pl plb q1 q2 q3 q4 qb1 qb2 qb3 qb4 vbp vbpc vdd 0 hf_slice4
 
-* the same T/H loaded by the other 30 preamps, for the check of the capacitor estimate
+* encoder register inputs and their wires
+cq1 q1 0 20f  $ wire estimate
+cq2 q2 0 20f  $ wire estimate
+cq3 q3 0 20f  $ wire estimate
+cq4 q4 0 20f  $ wire estimate
+cqb1 qb1 0 20f  $ wire estimate
+cqb2 qb2 0 20f  $ wire estimate
+cqb3 qb3 0 20f  $ wire estimate
+cqb4 qb4 0 20f  $ wire estimate
+
+* the same T/H loaded by the other 27 preamps, for the check of the capacitor estimate
 bin2p in2p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x1))/(2*{th_gain})
 bin2n in2n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x1))/(2*{th_gain})
 rin2p in2p_s in2p 50
 rin2n in2n_s in2n 50
-xth2 in2p in2n th2p th2n p1c p1bc p1ebc p2c p2bc vcmb vbn vdd 0 hf_track_hold
-bprc prc 0 v = v(pr)
-xload_pre2 th2n th2p t2 t30 load2p load2n prc vbp vbpc vdd 0 hf_preamp
-xload_pre3 th2n th2p t3 t29 load3p load3n prc vbp vbpc vdd 0 hf_preamp
-xload_pre4 th2n th2p t4 t28 load4p load4n prc vbp vbpc vdd 0 hf_preamp
-xload_pre5 th2n th2p t5 t27 load5p load5n prc vbp vbpc vdd 0 hf_preamp
-xload_pre6 th2n th2p t6 t26 load6p load6n prc vbp vbpc vdd 0 hf_preamp
-xload_pre7 th2n th2p t7 t25 load7p load7n prc vbp vbpc vdd 0 hf_preamp
-xload_pre8 th2n th2p t8 t24 load8p load8n prc vbp vbpc vdd 0 hf_preamp
-xload_pre9 th2n th2p t9 t23 load9p load9n prc vbp vbpc vdd 0 hf_preamp
-xload_pre10 th2n th2p t10 t22 load10p load10n prc vbp vbpc vdd 0 hf_preamp
-xload_pre11 th2n th2p t11 t21 load11p load11n prc vbp vbpc vdd 0 hf_preamp
-xload_pre12 th2n th2p t12 t20 load12p load12n prc vbp vbpc vdd 0 hf_preamp
-xload_pre13 th2n th2p t13 t19 load13p load13n prc vbp vbpc vdd 0 hf_preamp
-xload_pre14 th2n th2p t14 t18 load14p load14n prc vbp vbpc vdd 0 hf_preamp
-xload_pre15 th2n th2p t15 t17 load15p load15n prc vbp vbpc vdd 0 hf_preamp
-xload_pre16 th2n th2p t16 t16 load16p load16n prc vbp vbpc vdd 0 hf_preamp
-xload_pre17 th2n th2p t17 t15 load17p load17n prc vbp vbpc vdd 0 hf_preamp
-xload_pre18 th2n th2p t18 t14 load18p load18n prc vbp vbpc vdd 0 hf_preamp
-xload_pre19 th2n th2p t19 t13 load19p load19n prc vbp vbpc vdd 0 hf_preamp
-xload_pre20 th2n th2p t20 t12 load20p load20n prc vbp vbpc vdd 0 hf_preamp
-xload_pre21 th2n th2p t21 t11 load21p load21n prc vbp vbpc vdd 0 hf_preamp
-xload_pre22 th2n th2p t22 t10 load22p load22n prc vbp vbpc vdd 0 hf_preamp
-xload_pre23 th2n th2p t23 t9 load23p load23n prc vbp vbpc vdd 0 hf_preamp
-xload_pre24 th2n th2p t24 t8 load24p load24n prc vbp vbpc vdd 0 hf_preamp
-xload_pre25 th2n th2p t25 t7 load25p load25n prc vbp vbpc vdd 0 hf_preamp
-xload_pre26 th2n th2p t26 t6 load26p load26n prc vbp vbpc vdd 0 hf_preamp
-xload_pre27 th2n th2p t27 t5 load27p load27n prc vbp vbpc vdd 0 hf_preamp
-xload_pre28 th2n th2p t28 t4 load28p load28n prc vbp vbpc vdd 0 hf_preamp
-xload_pre29 th2n th2p t29 t3 load29p load29n prc vbp vbpc vdd 0 hf_preamp
-xload_pre30 th2n th2p t30 t2 load30p load30n prc vbp vbpc vdd 0 hf_preamp
-xload_pre31 th2n th2p t31 t1 load31p load31n prc vbp vbpc vdd 0 hf_preamp
+xth2 in2p in2n th2p th2n p1_2 p1b_2 p1eb_2 p2_2 p2b_2 vcmb vbn vdd 0 hf_track_hold
+xload_pre5 th2n th2p t5 t27 load5p load5n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre6 th2n th2p t6 t26 load6p load6n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre7 th2n th2p t7 t25 load7p load7n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre8 th2n th2p t8 t24 load8p load8n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre9 th2n th2p t9 t23 load9p load9n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre10 th2n th2p t10 t22 load10p load10n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre11 th2n th2p t11 t21 load11p load11n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre12 th2n th2p t12 t20 load12p load12n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre13 th2n th2p t13 t19 load13p load13n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre14 th2n th2p t14 t18 load14p load14n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre15 th2n th2p t15 t17 load15p load15n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre16 th2n th2p t16 t16 load16p load16n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre17 th2n th2p t17 t15 load17p load17n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre18 th2n th2p t18 t14 load18p load18n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre19 th2n th2p t19 t13 load19p load19n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre20 th2n th2p t20 t12 load20p load20n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre21 th2n th2p t21 t11 load21p load21n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre22 th2n th2p t22 t10 load22p load22n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre23 th2n th2p t23 t9 load23p load23n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre24 th2n th2p t24 t8 load24p load24n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre25 th2n th2p t25 t7 load25p load25n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre26 th2n th2p t26 t6 load26p load26n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre27 th2n th2p t27 t5 load27p load27n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre28 th2n th2p t28 t4 load28p load28n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre29 th2n th2p t29 t3 load29p load29n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre30 th2n th2p t30 t2 load30p load30n pr_2 vbp vbpc vdd 0 hf_preamp
+xload_pre31 th2n th2p t31 t1 load31p load31n pr_2 vbp vbpc vdd 0 hf_preamp
 
 * successive approximation as in comparator_offset
 vupdate update 0 pulse(0 {search} {start*5n + 1.5n} 20p 20p 480p 5n)

@@ -128,7 +128,7 @@ cplb plb 0 1.2p
 .csparam vhalf={vdd/2}
 
 .control
-tran 10p $&tstop 0 50p
+tran 10p $&tstop 0 100p
 let vdiff = v(outn) - v(outp)
 let samples = vector(128)
 let k = 0

@@ -24,7 +24,7 @@ REFERENCE_N = (8, 2, 2)       # hf_preamp reference diode
 SINK = (8, 2, 2)              # hf_preamp sinks, three a side
 LOAD = (4, 1, 1)              # hf_preamp diode loads, lvt
 CROSS = (2, 1.25, 1)          # hf_preamp cross-coupled pair, lvt
-SHORT = (12, 0.15, 4)         # hf_preamp output short, lvt
+SHORT = (12, 0.15, 4)         # hf_preamp output short, lvt, half in each mirrored half
 LATCH_TAIL = (8, 0.15, 2)     # hf_latch tail, one finger each side of the centre
 LATCH_INPUT = (16, 0.5, 4)    # hf_latch input pair, lvt
 LATCH_CROSS_P = (4, 0.15, 1)
@@ -345,6 +345,7 @@ def comparator():
     pair = {"a1": ("pre_n", "inp", "tail_a"), "a2": ("pre_p", "refp", "tail_a"),
             "b1": ("pre_n", "refn", "tail_b"), "b2": ("pre_p", "inn", "tail_b")}
     latch_tail = (LATCH_TAIL[0] / 2, LATCH_TAIL[1], LATCH_TAIL[2] // 2)
+    short = (SHORT[0] / 2, SHORT[1], SHORT[2] // 2)
     end_upper = [
         ("ref_src", REFERENCE_P, False, "ref_c", "vbp", "vdd"),
         ("ref_cas", REFERENCE_P, False, "vbn", "vbpc", "ref_c"),
@@ -353,7 +354,6 @@ def comparator():
     ]
     end_lower = [
         ("ref_diode", REFERENCE_N, False, "vbn", "vbn", "vss"),
-        ("short", SHORT, True, "pre_p", "pr", "pre_n"),
         ("kick_n1", KICK_DRIVER_N, False, "kick_b", "plb", "vss"),
         ("kick_n2", KICK_N, False, "kick", "kick_b", "vss"),
     ]
@@ -379,6 +379,7 @@ def comparator():
     lower += [
         ("load_p", LOAD, True, "pre_p", "pre_p", "vss"),
         ("cross_p", CROSS, True, "pre_p", "pre_n", "vss"),
+        ("short", short, True, "pre_p", "pr", "pre_n"),
     ]
     latch_lower = [
         ("latch_cross_nn", LATCH_CROSS_N, False, "dec_n", "dec_p", "vss"),
@@ -410,7 +411,7 @@ def localise(rows, index, swap=False):
 
 # channel tracks from the bottom up, "" a free slot; the two nets of a pair change places at every
 # comparator's centre, so that with the mirrored halves each sees what the other sees
-TRACKS = ["vss", "pr", "vbn", "kick_b", "kick", ("pre_p", "", "pre_n"), "pl", ("tail_a_c", "tail_b_c"), "ref_c",
+TRACKS = ["vss", "pr", "vbn", "kick_b", "kick", "", ("pre_p", "", "", "pre_n"), "", "pl", ("tail_a_c", "tail_b_c"), "ref_c",
           ("tail_a", "tail_b"), "vbp", ("tap1", "refn1"), "vbpc", ("tap2", "refn2"), "tap0", ("tap3", "refn3"),
           ("tap4", "refn4"), ("inp", "", "inn"), "vdd"]
 LATCH_TRACKS = ["plb", "", ("dec_p", "", "dec_n"), ("qi", "", "qbi"), ("q", "qb"), ("drain_n", "", "drain_p"),
