@@ -73,9 +73,9 @@ meas tran tp1e4 when v(p1eb)=$&vhalf rise=1 from=$&tnext
 meas tran tp1 when v(p1)=$&vhalf fall=1 from=$&tsample
 meas tran tp2 when v(p2)=$&vhalf rise=1 from=$&tsample
 meas tran tpr when v(pr)=$&vhalf fall=1 from=$&tsample
-meas tran tplbr when v(plb)=$&vhalf rise=1 from=$&tsample
-meas tran tplbf when v(plb)=$&vhalf fall=1 from=$&tplbr
-meas tran tplr when v(pl)=$&vhalf rise=1 from=$&tplbr
+meas tran tplbf when v(plb)=$&vhalf fall=1 from=$&tsample
+meas tran tplbr when v(plb)=$&vhalf rise=1 from=$&tplbf
+meas tran tplr when v(pl)=$&vhalf rise=1 from=$&tsample
 meas tran tp2f when v(p2)=$&vhalf fall=1 from=$&tplbf
 meas tran tp1r when v(p1)=$&vhalf rise=1 from=$&tplbf
 meas tran tp1ef when v(p1eb)=$&vhalf fall=1 from=$&tplbf
@@ -89,7 +89,7 @@ let pr_to_plb_ns = (tplbf - tpr)*1e9
 let plb_from_clk_ns = (tplbf - tsample)*1e9
 let plb_lead_ps = (tplr - tplbf)*1e12
 let plb_to_capture_ns = (tpe - tplbf)*1e9
-let reset_after_p1e_ps = (tplbr - tp1e)*1e12
+let reset_after_p2_ps = (tplbr - tp2f)*1e12
 let p1e_delay_ps = (tp1e - tsample)*1e12
 let p2_before_p1_ps = (tp1r - tp2f)*1e12
 let p2_before_p1e_ps = (tp1ef - tp2f)*1e12
@@ -102,7 +102,7 @@ echo "pr_to_plb_ns = $&pr_to_plb_ns"
 echo "plb_from_clk_ns = $&plb_from_clk_ns"
 echo "plb_lead_ps = $&plb_lead_ps"
 echo "plb_to_capture_ns = $&plb_to_capture_ns"
-echo "reset_after_p1e_ps = $&reset_after_p1e_ps"
+echo "reset_after_p2_ps = $&reset_after_p2_ps"
 echo "p1e_delay_ps = $&p1e_delay_ps"
 
 * the latch fires on the later of the rising clk edge and the end of this delay

@@ -32,8 +32,6 @@ cpe pe 0 20f
 xload_short 0 pr 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 m={31 - used} ad=3.48 as=3.48 pd=24.58 ps=24.58
 xload_tail vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m={31 - used} ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_reset 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={4*(31 - used)} ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_kick_p vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m={31 - used} ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_kick_n 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={31 - used} ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * every comparator sits on its own track-and-hold, so that it sees the T/H's track level,
 * sampling step and settling; the first T/H's common-mode loop sets vcmb for all of them,
@@ -164,6 +162,10 @@ bm6 m6 0 i = v(update)*1.3863e9*v(m6)
 + v(dc1_op) v(dc1_on) v(dc31_op) v(dc31_on) v(xdc1.tail_a) v(xdc31.tail_b)
 
 .control
+* the static copies hold their state only through the operating point, which at ss needs
+* more than the default 100 iterations to converge
+option itl1=1000
+
 * thresholds from the ladder
 op
 let thr = v(t1) - v(t31)

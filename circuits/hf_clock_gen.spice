@@ -60,9 +60,14 @@ xrpl hb pld vdd vss hf_clock_gen_rc l=104 w=9.05  $ sets the latch edge at ss on
 xd1 plb2 d1 vdd vss hf_clock_gen_inv wn=1 wp=2
 xd2 d1 d2 vdd vss hf_clock_gen_inv wn=1 wp=2
 xd3 d2 d3 vdd vss hf_clock_gen_inv wn=1 wp=2
-xcd1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5  $ plb to p2 about 1.04 ns at ss (clock_timing)
-xcd2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xcd3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* the stages are loaded by gates and not by mim capacitors, so that the delay follows the
+* devices alone; with mim loads it fell to 0.91 ns at ss with low capacitors
+xcd1n vss d1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same delay as the 3.5 x 3.5 mim load at ss, plb to p2 about 1.04 ns there (clock_timing)
+xcd1p vdd d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcd2n vss d2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcd2p vdd d2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcd3n vss d3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcd3p vdd d3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xd4 d3 dend vdd vss hf_clock_gen_inv wn=1 wp=2
 xend hbuf dend endb vdd vss hf_clock_gen_nand2 wn=2 wp=2
 
@@ -85,15 +90,13 @@ xb3 b1 b2 vdd vss hf_clock_gen_inv wn=6 wp=12
 xb4 b2 p2b vdd vss hf_clock_gen_inv wn=24 wp=48
 
 * latch clock
-* plb rises just after sampling and falls at the later of the rising clk edge and the
-* end of the delay from sampling. At ss the delay decides from 50 % clk duty up, so a
-* 55 % clock does not cut the preamp window there; at tt and ff the clk edge decides.
-xs0 hbuf s0 vdd vss hf_clock_gen_inv wn=1 wp=2
-xs1 s0 s1 vdd vss hf_clock_gen_inv wn=1 wp=2
-xs2 s1 s2 vdd vss hf_clock_gen_inv wn=1 wp=2
-xs3 s2 hs vdd vss hf_clock_gen_inv wn=1 wp=2
-xpldb pld pldb vdd vss hf_clock_gen_inv wn=2 wp=4
-xl0 hbuf hs pldb cb plo vdd vss hf_clock_gen_oai3 wn=12 wp=10
+* plb falls at the later of the rising clk edge and the end of the delay from sampling, and
+* rises when hold ends. Resetting the latches at the start of track gives the preamps the
+* whole track phase to recover from the common-mode kick of the latch inputs, so no dummy
+* channel has to load their outputs during the window. At ss the delay decides from 50 %
+* clk duty up, and at tt and ff the clk edge decides.
+xl0 c pld hbuf hbuf plbn vdd vss hf_clock_gen_oai3 wn=12 wp=10  $ with hbuf on the top input the operating point failed at ss and left the preamp benches' static copies latched
+xl3 plbn plo vdd vss hf_clock_gen_inv wn=6 wp=12
 xl4 plo plb1 vdd vss hf_clock_gen_inv wn=10 wp=20
 xl5 plb1 plb2 vdd vss hf_clock_gen_inv wn=36 wp=72
 xl6 plb2 plb vdd vss hf_clock_gen_inv wn=100 wp=240  $ 0.6 pF of latch tails and resets

@@ -19,15 +19,4 @@ xreset_op outp plb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xreset_dn drain_n plb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset_dp drain_p plb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* kick cancellation
-* at reset the input channels vanish and pull the preamp outputs 0.10 (ss) to 0.36 V (ff) down in
-* common mode, which the preamp's 20 uA of spare current cannot restore before the next edge;
-* the dummies form a channel of the same kind at the same moment and return most of that charge
-xkick_n1 kick_b plb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ local driver, so the dummies load plb with one small gate
-xkick_p1 kick_b plb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick_n2 kick kick_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkick_p2 kick kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 0.1 pF of dummy channel
-xdummy_p kick inp kick vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ three quarters of an input device; a full copy costs 0.2 of gain at the latch edge at ss
-xdummy_n kick inn kick vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
 .ends

@@ -20,8 +20,8 @@ GRID = 0.005
 PAIR = (80, 0.5, 10)          # hf_preamp input devices, drawn as two halves of five fingers
 TAIL = (16, 0.5, 4)           # hf_preamp tail source and cascode, m=4 of 4 um
 REFERENCE_P = (4, 0.5, 1)     # hf_preamp sink reference source and cascode
-REFERENCE_N = (8, 2, 2)       # hf_preamp reference diode
-SINK = (8, 2, 2)              # hf_preamp sinks, three a side
+REFERENCE_N = (4, 4, 1)       # hf_preamp reference diode
+SINK = (4, 4, 1)              # hf_preamp sinks, three a side
 LOAD = (4, 1, 1)              # hf_preamp diode loads, lvt
 CROSS = (2, 1.25, 1)          # hf_preamp cross-coupled pair, lvt
 SHORT = (12, 0.15, 4)         # hf_preamp output short, lvt
@@ -32,11 +32,6 @@ LATCH_CROSS_N = (2, 0.15, 1)
 LATCH_RESET = (1, 0.15, 1)
 SR_P = (4, 0.15, 1)
 SR_N = (2, 0.15, 1)
-KICK_DUMMY = (12, 0.5, 2)     # hf_latch kick-cancellation dummies, lvt, one a half
-KICK_DRIVER_P = (1, 0.15, 1)  # hf_latch kick_b inverter
-KICK_DRIVER_N = (0.5, 0.15, 1)
-KICK_P = (4, 0.15, 1)         # hf_latch kick inverter
-KICK_N = (2, 0.15, 1)
 
 # ladder strip
 STRIP_WIDTH = 10.0        # schematic w of every segment
@@ -348,14 +343,10 @@ def comparator():
     end_upper = [
         ("ref_src", REFERENCE_P, False, "ref_c", "vbp", "vdd"),
         ("ref_cas", REFERENCE_P, False, "vbn", "vbpc", "ref_c"),
-        ("kick_p1", KICK_DRIVER_P, False, "kick_b", "plb", "vdd"),
-        ("kick_p2", KICK_P, False, "kick", "kick_b", "vdd"),
     ]
     end_lower = [
         ("ref_diode", REFERENCE_N, False, "vbn", "vbn", "vss"),
         ("short", SHORT, True, "pre_p", "pr", "pre_n"),
-        ("kick_n1", KICK_DRIVER_N, False, "kick_b", "plb", "vss"),
-        ("kick_n2", KICK_N, False, "kick", "kick_b", "vss"),
     ]
     upper = [
         ("tail_a_src", TAIL, False, "tail_a_c", "vbp", "vdd"),
@@ -368,7 +359,6 @@ def comparator():
         upper.append((name, half, True) + pair[name])
     upper.append(("pair_dummy", dummy, True, "vdd", "vdd", "vdd"))
     latch_upper = [
-        ("kick_dummy", KICK_DUMMY, True, "kick", "pre_p", "kick"),
         ("latch_in_p", LATCH_INPUT, True, "drain_n", "pre_p", "latch_tail"),
         ("latch_tail", latch_tail, False, "latch_tail", "plb", "vdd"),
         ("latch_cross_pn", LATCH_CROSS_P, False, "dec_n", "dec_p", "drain_n"),
@@ -410,7 +400,7 @@ def localise(rows, index, swap=False):
 
 # channel tracks from the bottom up, "" a free slot; the two nets of a pair change places at every
 # comparator's centre, so that with the mirrored halves each sees what the other sees
-TRACKS = ["vss", "pr", "vbn", "kick_b", "kick", ("pre_p", "", "pre_n"), "pl", ("tail_a_c", "tail_b_c"), "ref_c",
+TRACKS = ["vss", "pr", "vbn", ("pre_p", "", "pre_n"), "pl", ("tail_a_c", "tail_b_c"), "ref_c",
           ("tail_a", "tail_b"), "vbp", ("tap1", "refn1"), "vbpc", ("tap2", "refn2"), "tap0", ("tap3", "refn3"),
           ("tap4", "refn4"), ("inp", "", "inn"), "vdd"]
 LATCH_TRACKS = ["plb", "", ("dec_p", "", "dec_n"), ("qi", "", "qbi"), ("q", "qb"), ("drain_n", "", "drain_p"),
