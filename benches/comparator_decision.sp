@@ -34,8 +34,6 @@ cpe pe 0 20f
 xload_short 0 pr 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 m={31 - used} ad=3.48 as=3.48 pd=24.58 ps=24.58
 xload_tail vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m={31 - used} ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_reset 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={4*(31 - used)} ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_kick_p vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m={31 - used} ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_kick_n 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m={31 - used} ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * every slice sits on its own track-and-hold, so that it sees the T/H's track level,
 * sampling step and settling; the first T/H's common-mode loop sets vcmb for all of them,
@@ -136,6 +134,10 @@ cm31 m31 0 1
 bx31 0 x31 i = v(update)*2.7726e9*v(m31)*(v(q31) > v(vdd)/2 ? -1 : 1)
 bm31 m31 0 i = v(update)*1.3863e9*v(m31)
 
+* a shunt on every node lets the operating point converge, because the latches and the loop's
+* sampled node have no firm dc state; without it the first time step failed at ss
+.option rshunt=1e12
+
 .csparam vhalf = {vdd/2}
 .csparam start = {start + steps + 2}
 .csparam cycles = {cycles}
@@ -143,7 +145,7 @@ bm31 m31 0 i = v(update)*1.3863e9*v(m31)
 .save v(alt) v(p2) v(plb) v(q1) v(q16) v(q31)
 
 .control
-tran 10p $&tstop
+tran 10p $&tstop 0 50p
 
 * every latch figure is timed from plb falling at the latches, from the second cycle of
 * alternating sign on, because the first may not toggle the SR latches
