@@ -48,7 +48,7 @@ bp1ebc p1ebc 0 v = v(p1eb)
 bp2c p2c 0 v = v(p2)
 bp2bc p2bc 0 v = v(p2b)
 
-* comparator 1 as in comparator_offset, with a planted source in series with its input
+* comparator 1 as in comparator_offset, with a planted source in series with its inputs
 .include $ROOT/circuits/hf_comparator.spice
 bin1p in1p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x1))/(2*{th_gain})
 bin1n in1n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x1))/(2*{th_gain})
@@ -57,8 +57,11 @@ rin1n in1n_s in1n 50
 xth1 in1p in1n th1p th1n p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
 cth1p th1p 0 1.8p
 cth1n th1n 0 1.8p
-vplant cmp_p th1n dc {plant}
-xcmp1 cmp_p th1p t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
+* the planted source is split between the two pairs, because a source at one gate is weighted
+* by that pair's share of the gm (1.07 against 0.93 on sample 1) and reads back 0.7 mV off
+vplant_p cmp_p th1n dc {plant/2}
+vplant_n th1p cmp_n dc {plant/2}
+xcmp1 cmp_p cmp_n t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
 cq1 q1 0 20f  $ encoder register input and its wire, estimate
 cqb1 qb1 0 20f  $ encoder register input and its wire, estimate
 
