@@ -42,6 +42,42 @@ xend31 t31 vrefp sky130_fd_pr__res_generic_po w=10 l=8.38
 xdummy0 vrefn vrefn sky130_fd_pr__res_generic_po w=10 l=2.19
 xdummy1 vrefp vrefp sky130_fd_pr__res_generic_po w=10 l=2.19
 
+* tap bypass, outside the drawn slice
+* at ff the taps stood up to 2.7 mV off between the preamps' release and the latch edge, and the edge added
+* about 5 mV (0.133 held LSB on an over-range input). 2 pF a tap brings this to 0.060 without more ladder current
+* the bypass returns to vrefn, which the thresholds are referred to, to keep ground bounce out of them
+xbypass1 t1 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 2 pF, 31 um square
+xbypass2 t2 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass3 t3 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass4 t4 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass5 t5 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass6 t6 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass7 t7 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass8 t8 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass9 t9 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass10 t10 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass11 t11 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass12 t12 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass13 t13 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass14 t14 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass15 t15 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass16 t16 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass17 t17 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass18 t18 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass19 t19 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass20 t20 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass21 t21 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass22 t22 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass23 t23 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass24 t24 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass25 t25 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass26 t26 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass27 t27 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass28 t28 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass29 t29 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass30 t30 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xbypass31 t31 vrefn sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
 * tap wires, two preamp gates and 60 um of metal each
 cwire1 t1 0 15f
 cwire2 t2 0 15f
