@@ -58,7 +58,7 @@ xth1 in1p in1n th1p th1n p1 p1b p1eb p2 p2b vcmb vbn vdd 0 hf_track_hold
 cth1p th1p 0 1.8p
 cth1n th1n 0 1.8p
 * the planted source is split between the two pairs, because a source at one gate is weighted
-* by that pair's share of the gm (1.07 against 0.93 on sample 1) and reads back 0.7 mV off
+* by that pair's share of the gm (1.07 against 0.93 on one mismatch sample) and read back 0.7 mV off
 vplant_p cmp_p th1n dc {plant/2}
 vplant_n th1p cmp_n dc {plant/2}
 xcmp1 cmp_p cmp_n t1 t31 pr pl plb q1 qb1 vbp vbpc vdd 0 hf_comparator
