@@ -85,11 +85,12 @@ Preamp time constant
 --------------------
 
 The fixed 40 um^2 input devices put about 170 fF on each preamp output
-against 0.33 to 0.42 mS of input gm, so the output time constant is 1.0 to
-1.7 ns against the 0.3 ns target. A gain of 2.5 at 0.3 ns would need about
-four times the tail current. The preamp is released about 1 ns after sampling
-and still reaches a gain of 2.0 to 2.4 at PL, so decisions and offset hold.
-The row stays open.
+against 0.33 to 0.42 mS of input gm, so the output time constant was 1.1 to
+2.1 ns against the 0.3 ns target, and a gain of 2.5 at 0.3 ns would need about
+four times the tail current. Folding the pair drains and, later, taking the
+kick dummies off the outputs (see below) brought it to 0.74 to 1.49 ns over
+corners and duties (``preamp_gain``). The row is out of reach with these input
+devices and the power row as it stands.
 
 Offset bisection not at steady state
 ------------------------------------
@@ -113,10 +114,19 @@ the ramp or the recorded sine starts.
 Ladder tap error at ff
 ----------------------
 
-The worst ladder tap error at the latch clock edge is 0.040 held LSB at tt and
-0.011 at ss, but 0.143 at ff against 0.1 (``converter_ramp.tap_error_lsb``).
-The figure takes every edge from the second on, including the 200 ns start-up,
-and the edge behind the ff value has not been located yet. The row is open.
+The worst ladder tap error at the latch clock edge was 0.083 held LSB at tt
+and 0.135 at ff against 0.1 (``converter_ramp.tap_error_lsb``). It is about
+the same at every latch edge, in the start-up wait and on the ramp alike, so it
+is not a start-up effect. At ff the taps stood up to 2.7 mV off between the
+preamps' release and the latch edge, and the edge itself added about 5 mV. A
+1 pF bypass from every tap to VREFN gave 0.089 at ff, and 2 pF (a 31 um MIM
+square a tap, outside the drawn slice) gives 0.064 at ff, 0.019 at tt and
+0.006 at ss with no extra ladder current (``converter_ramp`` with
+``signoff sim``, schematic). The bypass returns to VREFN, which the thresholds
+are referred to. Note that the deck reads the taps at the 100 ps point nearest
+the PL crossing, which at ff falls 33 ps before it, and at the crossing itself
+the error was 0.235 before the bypass and 0.071 after (a 130 ns window with a
+DC input).
 
 Bias current over mismatch
 --------------------------
@@ -288,3 +298,78 @@ clean-clone run of the converter configuration). The PR driver's last two
 stages are now 28/56 and 80/200, which gives 53 ps at tt and 59 ps at ss at
 45, 50 and 55 % duty (``clock_timing`` with ``signoff sim``), and the PR
 margin at ff is 0.159 ns (``track_hold_settling``, ff).
+
+Latch kick dummies in the preamp window
+---------------------------------------
+
+The kick-cancellation dummies held a channel on each preamp output through the
+whole window, about 28 % of the output capacitance at ss, so gm·t/C held the
+clocked gain at the latch edge to 1.29 at ss. The latches now reset when hold
+ends, so their kick lands while PR is high and the preamps recover during
+track, and the dummies and their drivers are gone. With the sinks as 4/4
+devices of the same area the clocked gain is 2.5 to 2.9 at tt and 2.8 to 2.9
+at ff at 45 and 55 % duty, and 1.78 to 1.80 at ss (``preamp_gain``,
+schematic). With the dummies gone under the old latch timing the edge common
+mode moved 0.161 V at ff, which is why the reset moved as well.
+
+Clocked preamp figures during the loop's start-up
+-------------------------------------------------
+
+``preamp_gain`` reads its clocked copies 70 to 90 ns after the operating
+point, when the held common mode is still 0.35 to 0.40 V at ss against
+0.45 V. Started at cycle 70 (about 400 ns) the same bench gives a clocked gain
+of 2.15 and 2.13 at ss at 45 and 55 % duty and end thresholds of 0.019 to
+0.020 held LSB, against 1.78 to 1.80 and 0.073 to 0.077 at cycle 6. A run then
+takes about 10 minutes at ss, nine runs a check, so the bench still starts at
+cycle 6 and the rows stay listed with the early figures. An initial condition
+on the loop's sampled node at T16 made every comparator of that bench decide
+one way, and was dropped.
+
+Decision delay with low capacitors
+----------------------------------
+
+With MIM loads on the decision delay, PLB to P2 fell to 0.91 ns at
+ss_low_passives. Gate loads of 3/1 nfet and pfet pairs give 1.04 ns at both ss
+and ss_low_passives (``clock_timing``), because they follow the transistors
+and not the capacitor corner.
+
+Planted offset read through one pair
+------------------------------------
+
+The planted 10 mV source of ``offset_method`` sat in series with only one of
+comparator 1's two input pairs, so it was weighted by that pair's share of the
+gm, and on one sample the two pairs read 10.72 and 9.29 mV. The readback then
+missed by 0.72 mV although the search was right. The source is now two 5 mV
+halves, one in series with each pair, which read back within 0.25 mV on both
+samples.
+
+Comparator benches on the drawn slice
+-------------------------------------
+
+``comparator_offset``, ``comparator_decision`` and ``offset_real_th`` now
+simulate the extracted ``hf_slice4``. Each slice sits on its own T/H, with
+1.62 pF on each T/H output for the other 27 preamps, and its segments lie
+beside the ladder's own across its taps. With ideal copies of the phases for
+the second and third T/H (B or E sources), the transient stopped in its first
+picoseconds once the slices were in, so each T/H now has a clock generator of
+its own. The operating point of the three-slice deck also failed at ss (gmin
+stepping, then source stepping, then a first step at 0.1 ps), because the
+latches and the loop's sampled node have no firm DC state, and a 1e12 ohm
+shunt on every node (``rshunt``) lets it converge.
+
+Decision time of the drawn slice
+--------------------------------
+
+On the extracted slice the decision bench gave 0.81 ns at tt and 1.40 ns at ss
+against 1.2 ns, where the schematic comparators gave 0.50 and 0.68 ns, and P2
+fell 0.37 ns before the slowest SR output at ss. Each preamp output carried
+72 fF of wiring against the 5 fF estimate, most of it the 96 um output tracks
+over the substrate, the other tracks' stubs that cross them, and the straps of
+the ten-finger input devices. An empty track on each side of the output pair
+and one more between its two nets took this to 67 fF and the decision at ss to
+1.31 ns. Drawing the output short as two halves beside the loads took 0.6 fF
+more. With the kick dummies gone as well the outputs carry 58.5 fF, and the
+decision is 0.77, 1.24 and 0.59 ns at tt, ss and ff, with P2 falling 0.20 ns
+before the slowest SR output at ss (``comparator_decision`` with
+``signoff sim``, extracted). The row stays open at ss. A shorter output route
+needs the comparator drawn in two rows rather than one long row.
