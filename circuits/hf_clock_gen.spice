@@ -77,8 +77,8 @@ xe2 e e1 vdd vss hf_clock_gen_inv wn=7 wp=14  $ weaker than its load asks, to ho
 xe3 e1 p1eb vdd vss hf_clock_gen_inv wn=40 wp=80  $ 0.4 pF of early-switch gates
 xa1 a a1 vdd vss hf_clock_gen_inv wn=16 wp=32
 xa2 a1 p1 vdd vss hf_clock_gen_inv wn=24 wp=48
-xa3 a1 a2 vdd vss hf_clock_gen_inv wn=24 wp=48
-xa4 a2 p1b vdd vss hf_clock_gen_inv wn=100 wp=200  $ 1 pF of input pfet gates
+xa3 a1 a2 vdd vss hf_clock_gen_inv wn=30 wp=60
+xa4 a2 p1b vdd vss hf_clock_gen_inv wn=146 wp=292  $ 1.5 pF of input pfet gates
 xb1 b b1 vdd vss hf_clock_gen_inv wn=6 wp=12
 xb2 b1 p2 vdd vss hf_clock_gen_inv wn=16 wp=32
 xb3 b1 b2 vdd vss hf_clock_gen_inv wn=6 wp=12

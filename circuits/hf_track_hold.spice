@@ -1,10 +1,10 @@
 .subckt hf_track_hold vinp vinn outp outn p1 p1b p1eb p2 p2b vcmb vbn vdd vss
 
 * input gates, bodies on the input side
-xtgp_n vinp p1 platep vinp sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ same beta as the pfet; 49 to 67 ohm for the pair over 0.65 to 1.15 V at ss (switch_ron)
-xtgp_p vinp p1b platep vinp sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 ad=43.5 as=43.5 pd=300.58 ps=300.58  $ carries the top of the range, where the nfet is off at ss
+xtgp_n vinp p1 platep vinp sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 35 to 50 ohm for the pair over 0.65 to 1.15 V at ss (switch_ron); kept at 24 um, because a wider nfet on p1 pushed the p1e to p1 gap past 80 ps at ss
+xtgp_p vinp p1b platep vinp sky130_fd_pr__pfet_01v8_lvt w=220 l=0.35 ad=63.8 as=63.8 pd=440.58 ps=440.58  $ carries the top of the range, where the nfet is off at ss; the plate side adds nothing to the hold node, so the track time constant is bought here
 xtgn_n vinn p1 platen vinn sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xtgn_p vinn p1b platen vinn sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 ad=43.5 as=43.5 pd=300.58 ps=300.58
+xtgn_p vinn p1b platen vinn sky130_fd_pr__pfet_01v8_lvt w=220 l=0.35 ad=63.8 as=63.8 pd=440.58 ps=440.58
 
 * hold capacitors, bottom plate on the input side
 xchp holdp platep sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, kT/C 0.1 mV rms
@@ -30,8 +30,8 @@ xsfp vdd holdp outp outp sky130_fd_pr__nfet_01v8_lvt w=160 l=0.25 ad=46.4 as=46.
 xsfn vdd holdn outn outn sky130_fd_pr__nfet_01v8_lvt w=160 l=0.25 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * sinks, 2.5 uA/um from vbn
-xsinkp outp vbn vss vss sky130_fd_pr__nfet_01v8 w=94 l=0.5 m=12 ad=27.26 as=27.26 pd=188.58 ps=188.58  $ about 3.3 mA at tt and 2.5 mA at ss -40 C (track_hold_settling.follower_ma), set by the power row
-xsinkn outn vbn vss vss sky130_fd_pr__nfet_01v8 w=94 l=0.5 m=12 ad=27.26 as=27.26 pd=188.58 ps=188.58
+xsinkp outp vbn vss vss sky130_fd_pr__nfet_01v8 w=93 l=0.5 m=12 ad=26.97 as=26.97 pd=186.58 ps=186.58  $ about 3.4 mA at tt and 2.5 mA at ss -40 C (track_hold_settling.follower_ma), set by the power row
+xsinkn outn vbn vss vss sky130_fd_pr__nfet_01v8 w=93 l=0.5 m=12 ad=26.97 as=26.97 pd=186.58 ps=186.58
 
 * output lines along the comparator column
 coutp outp vss 200f  $ wire estimate
