@@ -2,6 +2,7 @@ whole converter on a slow ramp
 .include $ROOT/circuits/hf_comparator.spice
 .include $ROOT/circuits/hf_adc.spice
 
+.param duty=0.5
 .param tsample=5n
 .param tstart=420n
 .param nramp=142
@@ -13,8 +14,8 @@ vsup vdd 0 {vdd}
 vrefp refp 0 {vrefp}
 vrefn refn 0 {vrefn}
 
-* 200 MHz clock, sampled on its falling edges at 2.5 ns + k * 5 ns
-vclk clkin 0 pulse({vdd} 0 2.5n 50p 50p 2.45n {tsample})
+* 200 MHz clock, high for duty of the period, sampled on its falling edges at 2.5 ns + k * 5 ns
+vclk clkin 0 pulse({vdd} 0 2.5n 50p 50p {(1 - duty)*tsample - 50p} {tsample})
 rclk clkin clk 50
 vrst rstin 0 pwl(0 0 10n 0 10.1n {vdd})
 rrst rstin rst_n 50
