@@ -7,8 +7,9 @@ found, its severity, the fix or the reason for none, and the test or run that
 covers it. A figure is written as ``bench.figure`` and rows are those of
 ``signoff/hagstone_flash.toml``. Cases 12 and 13 came from a second reading of
 the plan and were checked on the schematic. Cases 14 to 24 came from reading
-the first cut's netlists and rerunning single benches, and cases 25 to 28 from
-a reading of the changed plan.
+the first cut's netlists and rerunning single benches, cases 25 to 28 from
+a reading of the changed plan, and case 29 from simulating the extracted
+slice in the comparator benches.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +65,8 @@ a reading of the changed plan.
      - major
      - A ladder of 1.5 to 2 kohm leaves 6 to 11 mV of kickback on the taps
        when the latches fire.
-     - Ladder of 400 ohm in all (1.25 mA from the references).
+     - Ladder of 400 ohm in all (1.25 mA from the references), and a 2 pF
+       MIM bypass from every tap to VREFN.
      - row ladder_kickback (``converter_ramp.tap_error_lsb``)
    * - 7
      - major
@@ -122,8 +124,10 @@ a reading of the changed plan.
        common mode from 0.59 to 0.37 V at tt (0.15 V at ff) through its
        input gates, and 20 uA left it at 0.49 V (tt) by the next latch edge,
        so the static preamp rows described a point never reached.
-     - Dummy pfets on the latch inputs, switched against the reset, return
-       most of that charge.
+     - The latches reset when hold ends, so their kick lands while PR is
+       high and the preamps recover during track. Kick-cancellation dummies
+       were tried first and removed, because they held about 28 % of the
+       output capacitance through the window.
      - rows preamp_clocked_gain_k1, preamp_clocked_gain_k31,
        preamp_edge_cm_k1 and preamp_edge_cm_k31, at 45, 50 and 55 % duty
    * - 15
@@ -221,6 +225,16 @@ a reading of the changed plan.
      - The estimates moved up into ``hf_comparator``, which only the
        schematic converter uses.
      - LVS of ``signoff/hf_slice4.toml``
+   * - 29
+     - major
+     - On the extracted slice each preamp output carried 72 fF of wiring
+       against the 5 fF estimate, and the decision at 8 mV took 1.40 ns at
+       ss, with P2 falling 0.37 ns before the slowest SR output.
+     - Spaced output tracks, the output short drawn beside the loads and the
+       kick dummies removed (58.5 fF, 1.24 ns at ss). Not closed: a shorter
+       route needs the comparator drawn in two rows.
+     - rows decision_time and p2_after_decision on the extracted slice
+       (pending at ss)
 
 Not a fault: the stretch offset of 3 mV is out of reach with these input
 devices, because the pairs alone give 3.5 mV.
