@@ -316,14 +316,20 @@ Clocked preamp figures during the loop's start-up
 -------------------------------------------------
 
 ``preamp_gain`` reads its clocked copies 70 to 90 ns after the operating
-point, when the held common mode is still 0.35 to 0.40 V at ss against
-0.45 V. Started at cycle 70 (about 400 ns) the same bench gives a clocked gain
-of 2.15 and 2.13 at ss at 45 and 55 % duty and end thresholds of 0.019 to
-0.020 held LSB, against 1.78 to 1.80 and 0.073 to 0.077 at cycle 6. A run then
-takes about 10 minutes at ss, nine runs a check, so the bench still starts at
-cycle 6 and the rows stay listed with the early figures. An initial condition
-on the loop's sampled node at T16 made every comparator of that bench decide
-one way, and was dropped.
+point, while the loop's output is still coming down from a rail, so its
+clocked figures move with every change of the T/H and the bias. On the
+preamp repairs alone the held common mode was still 0.35 to 0.40 V at ss at
+that time, the bench gave a clocked gain of 1.78 to 1.80 at ss and end
+thresholds of 0.073 to 0.077 held LSB, and started at cycle 70 (about 400 ns)
+it gave 2.15 and 2.13 and 0.019 to 0.020 at 45 and 55 % duty. With the T/H,
+bias and ladder repairs merged, the same bench at cycle 6 gives 2.12 to 2.14 at
+ss, but 0.058 and 0.061 held LSB at tt at 45 and 55 % duty and an edge common
+mode of 0.051 V at tt at 55 % (the clean-clone run). A run from cycle 70 takes
+about 10 minutes at ss, nine runs a check, and was not adopted. An initial
+condition on the loop's sampled node at T16 made every comparator of the bench
+decide one way. VCMB started near its settled level (1.185 - 1.1 (VDD - 1.8) V)
+gave figures within a few percent of the plain start on the merged circuits,
+so neither was kept.
 
 Decision delay with low capacitors
 ----------------------------------
