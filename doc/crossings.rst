@@ -182,3 +182,48 @@ th_track_time_constant and th_gain_range). New to the crossings are the track
 phase at ss_hot (0.90 ns), the PLB to P2 delay at ss_low_passives (0.91 ns,
 where the RC delay that sets it is short) and the PR margin at ff_cold
 (0.05 ns). None of them is mended yet.
+
+After the preamp and T/H repairs
+--------------------------------
+
+The whole table was not run again after the preamp, clock, T/H and ladder
+repairs. The benches below were rerun with ``signoff sim`` at single crossings
+on the repaired preamp and clock, and on the repaired T/H for the track time
+constant (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (row limit)
+     - Crossing
+     - Before
+     - After
+   * - PLB fall to P2 fall, ns (1.0 at ss)
+     - ss_low_passives
+     - 0.91 *
+     - 1.038
+   * - Track phase, ns (1.0)
+     - ss_hot
+     - 0.90 *
+     - 0.885 *
+   * - PR release after T/H settling, ns (0.1)
+     - ff_cold
+     - 0.05 *
+     - 0.067 *
+   * - Worst phase edge, ps (60)
+     - ss_hot
+     - 92.4 *
+     - 62.5 *
+   * - Track time constant, ps (150)
+     - ss_hot
+     - 160.7 *
+     - 148.1
+
+The decision delay is now loaded by transistor gates rather than MIM
+capacitors, which mended PLB to P2 at ss_low_passives. A PR delay of
+``l=72`` in place of 66 gave 0.105 ns at ff_cold but cut the window at ss from
+1.225 to 1.139 ns and the clocked gain there from 2.13 to 2.03, and was not
+kept. The track phase at ss_hot is short because the poly resistors of the
+latch delay rise by about 0.5e-3 per kelvin, which makes the latch edge about
+0.19 ns later at 85 C.

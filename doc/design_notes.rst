@@ -173,6 +173,20 @@ values agreed within 0.38 mV and the codes were identical. The held common
 mode differed by up to 7.5 mV, because that window still included the loop's
 start-up. Both converter decks set it.
 
+Block bench step limits
+-----------------------
+
+The comparator benches ran ``tran 10p`` with no maximum step, which ngspice
+takes as a 10 ps limit, so every quiet stretch of a cycle was walked at 10 ps.
+With a 50 ps limit one offset sample moved from 3.359 to 3.330 mV and its CPU
+time fell from 131 s to 74 s, and the decision bench at ss moved from 1.3098
+to 1.3085 ns with the P2 margin unchanged and 4591 time points in place of
+10979. The offset search ends after eight halvings (a 0.125 mV step), which
+moved one sample by 0.04 mV against twelve. The T/H spectrum bench takes a
+100 ps limit in place of 50 ps (49.8 against 50.1 dB at ss, CPU 548 s against
+735 s), and the converter's start-up bench ends at 600 ns, 230 ns after the
+slowest corner has settled.
+
 Clock phases timed by the CLK level
 -----------------------------------
 

@@ -110,8 +110,10 @@ Comparators and ladder
      - sqrt(2 sigma_pair^2 + sigma_load^2 + (sigma_latch/G)^2), with
        10.9 mV um for each pfet_01v8_lvt input device of 40 um^2 and G the
        gain measured at the latch edge (``preamp_gain.clocked_gain_k1``):
-       4.7 mV at tt (G = 2.09) and 5.9 mV at ss (G = 1.29), against 4.4 mV
-       at the planned G of 2.5. The 30-sample run at tt gives 3.88 mV.
+       4.4 mV at tt (G = 2.43 at 55 % duty) and 4.7 mV at ss (G = 2.12),
+       against 4.4 mV at the planned G of 2.5. The 30-sample runs at tt give
+       4.19 mV on the schematic slice and 6.00 mV on the extracted slice,
+       which is not explained yet.
      - 4.5 mV design, 5 mV specified
      - ``comparator_offset.offset_mv`` over 30 mismatch samples
    * - Ladder mismatch

@@ -24,55 +24,62 @@ clock come from outside the macro.
 
 ## Results
 
-The figures below are from one clean-clone run of `.ci/run` (`make check`) on
-the commit that set the converter benches' 420 ns wait, at the corners of
+The figures below are from a clean-clone run of `.ci/run` (`make check`) on
+the commit that merged the preamp, T/H and ladder repairs and moved the
+comparator benches onto the drawn slice, at the corners of
 `signoff/hagstone_flash.limits.toml`: tt (1.80 V, 27 C), ss (1.71 V, -40 C,
-high R and C) and ff (1.89 V, 85 C, low R and C). They are from the schematic,
-except the drawn slice's rows, which are from its extracted layout. Mismatch
-rows use 30 fixed-seed samples at tt. After that run the PR driver was
-enlarged for the clock edges, and `clock_timing` and `track_hold_settling`
-were rerun with `signoff sim` at the corners named in the table.
+high R and C) and ff (1.89 V, 85 C, low R and C). Rows marked extracted
+simulate the drawn slice's extracted netlist (capacitance only) with the other
+blocks from the schematic. The rest are from the schematic. Mismatch rows use
+30 fixed-seed samples at tt.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | Codes seen on a 1.1 Vpp ramp (`converter_ramp.codes_seen`) | all 32, at tt and at every corner | 32 / 32 / 32 (tt/ss/ff) | met |
 | Code decreases on the rising ramp (`converter_ramp.backsteps`) | none | 0 / 0 / 0 | met |
 | Ramp density (`converter_ramp.samples_per_lsb`) | at least 4 | 4.03 | met |
-| SNDR at 95.3125 MHz, -0.5 dBFS, 128 points (`converter_sndr.sndr_db`) | at least 27 dB at tt | 31.5 dB | met (stretch 29 dB met) |
-| Power, ladder included (`converter_sndr.power_mw`) | at most 28 mW at tt | 26.97 mW | met |
-| Comparator offset sigma (`comparator_offset.offset_mv`) | at most 5 mV | 3.88 mV (schematic comparator) | met (stretch 3 mV missed) |
-| Decision time at 8 mV from PLB (`comparator_decision.decision_ns`) | at most 1.2 ns | 0.50 / 0.68 / 0.40 ns (schematic comparator) | met |
-| Drawn slice, decision time at 8 mV (`slice_decision.decision_ns`) | at most 1.2 ns | 0.80 / 1.14 / 0.62 ns, extracted | met |
-| Drawn slice, Magic and KLayout DRC, netgen LVS | clean, match | clean, match, 25,502 um^2 | met |
-| T/H settling from the sampling instant (`track_hold_settling.settle_ns`) | at most 1.0 ns | 0.74 / 0.94 / 0.59 ns (ff 0.86 ns after the PR driver change) | met |
-| T/H SFDR at 95.3125 MHz (`track_hold_sfdr.sfdr_db`) | at least 38 dB | 62.5 / 50.1 / 52.2 dB | met |
-| CM loop phase margin (`cm_servo_loop.phase_margin_deg`) | at least 60 deg | 79.6 / 80.5 / 78.8 deg | met |
-| Bias start-up after a 1 us supply ramp (`bias_startup.startup_us`) | at most 1.0 us | 0 (up before the ramp ends) | met |
-| Converter start-up, VCMB within 1 mV (`converter_startup.startup_ns`) | at most 400 ns after a 100 ns ramp | 295 / 285 / 365 ns | met |
+| Typical ramp at 45 and 55 % CLK duty (`signoff sim`, outside CI) | all 32 codes, no decrease | 32 and 32 codes, 0 decreases | met |
+| SNDR at 95.3125 MHz, -0.5 dBFS, 128 points (`converter_sndr.sndr_db`) | at least 27 dB at tt | 31.2 dB | met (stretch 29 dB met) |
+| Power, ladder included (`converter_sndr.power_mw`) | at most 28 mW at tt | 25.83 mW | met |
+| Power in every mismatch sample (`converter_supply.power_mw`) | at most 28 mW | 24.93 to 27.21 mW | met |
 | Bias reference over mismatch (`converter_supply.iref_ua`) | sigma at most 3 % of the mean | 2.1 % | met |
-| Power in every mismatch sample (`converter_supply.power_mw`) | at most 28 mW | 25.99 to 28.15 mW, four samples over | pending |
+| Comparator offset sigma (`comparator_offset.offset_mv`) | at most 5 mV | 6.00 mV, extracted | pending |
+| Decision time at 8 mV from PLB (`comparator_decision.decision_ns`) | at most 1.2 ns | 0.78 / 1.22 / 0.59 ns, extracted | pending at ss |
+| Drawn slice alone, decision time at 8 mV (`slice_decision.decision_ns`) | decisions right | 0.78 / 1.17 / 0.60 ns, no error, extracted | met |
+| Drawn slice, Magic and KLayout DRC, netgen LVS | clean, match | clean, match, 22,967 um^2 | met |
+| T/H settling from the sampling instant (`track_hold_settling.settle_ns`) | at most 1.0 ns | 0.74 / 0.93 / 0.91 ns | met |
+| T/H SFDR at 95.3125 MHz (`track_hold_sfdr.sfdr_db`) | at least 38 dB | 62.3 / 50.9 / 52.6 dB | met |
+| CM loop phase margin (`cm_servo_loop.phase_margin_deg`) | at least 60 deg | 79.6 / 80.4 / 78.8 deg | met |
+| Bias start-up after a 1 us supply ramp (`bias_startup.startup_us`) | at most 1.0 us | 0 (up before the ramp ends) | met |
+| Converter start-up, VCMB within 1 mV (`converter_startup.startup_ns`) | at most 400 ns after a 100 ns ramp | 260 / 370 / 260 ns | met |
+| Ladder tap error at the latch edge (`converter_ramp.tap_error_lsb`) | at most 0.1 held LSB | 0.029 / 0.008 / 0.083 | met |
+| Track time constant (`switch_ron.track_tau_ps`) | at most 150 ps | 125 / 141 / 120 ps | met |
+| T/H gain (`track_hold_settling.th_gain`) | 0.85 to 0.9 | 0.857 / 0.866 / 0.825 | pending at ff |
 | DNL and INL, 95th percentile of 100 model instances | 0.9 and 0.7 LSB | not built | pending |
 | Encoder bench and flow | 0 failures, no negative slack | not built | pending |
 
 The project's own rows (preamp gain at the latch edge, clock timing at 45, 50
-and 55 % duty, T/H gain and others) are in `signoff/hagstone_flash.toml`, and
-every row not met is listed with its figure in `signoff/pending`. The main
-misses are the preamp's gain at the latch edge (1.29 at ss against 2.0, and
-1.85 at tt at 55 % duty), its output time constant (1.1 to 2.1 ns against
-0.3 ns), the end thresholds at ss (0.077 held LSB against 0.05), the T/H gain
-at ff (0.827 against 0.85), the track time constant at ss (158.5 ps against
-150 ps) and the ladder tap error at the latch edge at ff (0.135 held LSB
-against 0.1). The phase edges missed in that run (92 ps at ss) and were 59 ps
-at ss and 53 ps at tt after the PR driver change (`signoff sim`, 50 % duty).
-The crossing corners are in `doc/crossings.rst`.
+and 55 % duty, and others) are in `signoff/hagstone_flash.toml`, and every row
+not met is listed with its figure in `signoff/pending`. The preamp's gain at
+the latch edge now holds at every corner and duty (2.12 at ss at worst), and
+every clock row holds at 45, 50 and 55 % duty, with edges of 59 ps at ss at
+worst. The main misses are the comparator offset and the decision time at ss
+on the extracted slice (6.00 mV and 1.22 ns), where each preamp output carries
+58.5 fF of drawn wiring against a 5 fF estimate, the end thresholds (0.061
+held LSB at tt at 55 %), the preamp's output time constant (0.74 to 1.46 ns
+against 0.3 ns) and the T/H gain at ff (0.825). The crossing corners are in
+`doc/crossings.rst`, from a run before this round of repairs.
 
 The settling row is timed from the sampling instant, the rise of the early
 switch's gate. The clock generator adds 0.39 ns (tt) to 0.48 ns (ss) from the
 CLK pin to that edge, and this latency moves the whole hold frame.
 
-The drawn slice holds four comparators with the ladder segments T14 to T18,
-dummy segments and dummy devices, each preamp's two input pairs in a common
-centroid, and is built by `layout/hf_slice4.py` (`make layout`).
+The drawn slice holds four comparators with four ladder segments, dummy
+segments and dummy devices, each preamp's two input pairs in a common
+centroid, and is built by `layout/hf_slice4.py` (`make layout`). The
+comparator benches place it at comparators 1 to 4 (offset and decision), 15 to
+18 and 28 to 31 (decision) beside the ladder. The ladder's 2 pF tap bypass
+capacitors sit outside the slice and are not drawn yet.
 
 ![The drawn four-comparator slice](doc/slice_layout.png)
 
