@@ -393,3 +393,14 @@ decision is 0.77, 1.24 and 0.59 ns at tt, ss and ff, with P2 falling 0.20 ns
 before the slowest SR output at ss (``comparator_decision`` with
 ``signoff sim``, extracted). The row stays open at ss. A shorter output route
 needs the comparator drawn in two rows rather than one long row.
+
+A slow mismatch sample of the supply bench
+------------------------------------------
+
+Mismatch sample 28 of ``converter_supply`` takes about 9.5 minutes where the
+other 29 take about one, in both clean-clone runs of the merged repairs, and
+in the second it overran the bench's 10-minute time-out, so the power and
+bias-reference rows had no value. Its power is 25.8 mW, like its neighbours.
+The cause of the slow steps is not found. The bench's time-out is now 30
+minutes, three times that run, and the T/H settling and spectrum benches have
+time-outs of three times their longest runs as well.

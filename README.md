@@ -24,14 +24,17 @@ clock come from outside the macro.
 
 ## Results
 
-The figures below are from a clean-clone run of `.ci/run` (`make check`) on
-the commit that merged the preamp, T/H and ladder repairs and moved the
+The figures below are from two clean-clone runs of `.ci/run` (`make check`) on
+the commits that merged the preamp, T/H and ladder repairs and moved the
 comparator benches onto the drawn slice, at the corners of
 `signoff/hagstone_flash.limits.toml`: tt (1.80 V, 27 C), ss (1.71 V, -40 C,
 high R and C) and ff (1.89 V, 85 C, low R and C). Rows marked extracted
 simulate the drawn slice's extracted netlist (capacitance only) with the other
 blocks from the schematic. The rest are from the schematic. Mismatch rows use
-30 fixed-seed samples at tt.
+30 fixed-seed samples at tt. The two runs gave the same figures, except that
+the second lost mismatch sample 28 of `converter_supply` to that bench's
+10-minute time-out, so the power and bias-reference rows over mismatch are
+from the first. The time-out is now 30 minutes.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -93,22 +96,27 @@ picture is made by `scripts/layout_png.py` (`make layout-png`).
 
 ## Run times
 
-Each converter run is one ngspice thread with KLU and `set xtrtol=7`, measured
-as wall time in the clean-clone run on an 8-core machine while the rest of the
-sign-off ran beside it.
+Each run is one ngspice thread. The converter decks use KLU and
+`set xtrtol=7`. The times below are wall times in the second clean-clone run
+of the merged repairs, on an 8-core machine with nothing else running, while
+the rest of the sign-off ran beside each bench.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| converter_ramp (1.15 us) | 31 min | 31 min | 30 min |
-| converter_sndr (1.08 us) | 33 min | not run | not run |
-| converter_startup (0.8 us) | 16 min | 17 min | 16 min |
-| converter_supply (30 samples) | about 1 min each | | |
+| converter_ramp (1.13 us) | 31 min | 30 min | 30 min |
+| converter_sndr (1.06 us) | 29 min | not run | not run |
+| converter_startup (0.6 us) | 9.5 min | about 10 min | about 10 min |
+| converter_supply (30 samples) | about 1 min each, one sample 9.5 min | | |
+| comparator_offset (30 samples, extracted slice) | about 1.5 min each | | |
+| comparator_decision (three extracted slices) | 6 min | 6 min | 6 min |
+| track_hold_sfdr | 12 min at worst | | |
 
-The whole `.ci/run` took 63 minutes of wall time and 370 minutes of CPU time
-on that machine, against an aim of 30 and a limit of 45 minutes. The slice's
-configuration ends within about 10 minutes of it. Since then both
-configurations run on every core and the long project rows come first among
-the project's own, which has not been timed yet.
+The whole `.ci/run` took 49 minutes of wall time (2940 s) and about 377
+minutes of CPU time, against an aim of 30 and a limit of 45 minutes. The
+typical SNDR run is the last to end: it starts about 15 minutes in, after the
+30 offset samples, the three decision runs, the T/H settling runs and the T/H
+spectrum runs that come before it in the locked row order. On a 2-core
+machine the CPU time alone would take over three hours.
 
 ## Ports
 
