@@ -4,10 +4,13 @@ comparator 1 input offset on the drawn slice, one transient successive approxima
 .param used = 4
 .param th_gain = 0.85
 .param x0 = 0
-.param first = 16m
+.param first = 32m
 .param search = 1
-.param start = 6
-* eight halvings from 16 mV end on a 0.125 mV step, which moved sample 2 by 0.04 mV from twelve
+* the search starts at cycle 10, once the T/H's held common mode is within about 20 mV of its
+* settled level: started at cycle 6 it ran while that level still fell 25 mV a cycle, and an early
+* wrong decision left results up to 3 mV off; cycles 10 and 12 agree within 0.015 mV on 12 samples
+.param start = 10
+* the first step is half of first, so eight steps run from 16 mV to 0.125 mV and reach 32 mV either way
 .param steps = 8
 
 vsup vdd 0 {vdd}

@@ -4,10 +4,11 @@ checks of the offset measurement at comparator 1
 .param used = 1
 .param th_gain = 0.85
 .param x0 = 0
-.param first = 16m
+.param first = 32m
 .param search = 1
-.param start = 6
-.param steps = 12
+* the search as in comparator_offset, started once the held common mode has settled
+.param start = 10
+.param steps = 8
 .param plant = 0
 
 vsup vdd 0 {vdd}

@@ -4,10 +4,11 @@ comparator 1 of the drawn slice, offset on a T/H loaded by real preamps against 
 .param used = 4
 .param th_gain = 0.85
 .param x0 = 0
-.param first = 16m
+.param first = 32m
 .param search = 1
-.param start = 6
-.param steps = 12
+* the search as in comparator_offset, started once the held common mode has settled
+.param start = 10
+.param steps = 8
 .param loaded = 0
 
 vsup vdd 0 {vdd}

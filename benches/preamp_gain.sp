@@ -7,7 +7,8 @@ preamp gain, common mode and thresholds at comparators 1 and 31
 .param x0 = 0
 .param first = 16m
 .param search = 1
-.param start = 6
+* searches start at cycle 10, once the held common mode is within about 20 mV of its settled level
+.param start = 10
 .param steps = 12
 
 vsup vdd 0 {vdd}

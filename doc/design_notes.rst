@@ -404,3 +404,21 @@ bias-reference rows had no value. Its power is 25.8 mW, like its neighbours.
 The cause of the slow steps is not found. The bench's time-out is now 30
 minutes, three times that run, and the T/H settling and spectrum benches have
 time-outs of three times their longest runs as well.
+
+Offset search during the loop's start-up
+----------------------------------------
+
+``comparator_offset`` started its search at cycle 6 (30 ns), while the T/H's
+held common mode was still falling by about 25 mV a cycle: VCMB comes down
+from 1.52 V in the operating point and settles near 1.115 V after about
+60 ns. The comparator's threshold moves with that common mode, so a coarse
+step decided early could be wrong, and the later, smaller steps could not
+undo it. On one extracted sample the comparator said "above" at -9.2 mV and
+"below" at -9.1 mV three cycles apart, and the search ended 3 mV from the
+settled threshold. The first step was also half of the ``first`` parameter,
+so the search reached only 16 mV either way. The search now starts at
+cycle 10 with 16 mV as its first step, and the offset of cycles 10 and 12
+agrees within 0.015 mV on 12 samples. ``offset_method``, ``offset_real_th``
+and ``preamp_gain`` start at cycle 10 as well. The offset sigma barely moved
+(5.98 mV extracted, 4.01 mV on the schematic slice, 30 samples each), but
+``end_thresholds`` at tt and 55 % duty fell from 0.061 to 0.043 held LSB.
