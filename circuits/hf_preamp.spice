@@ -41,6 +41,6 @@ xcross_p outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1.25 ad=0.58 as=0.5
 xcross_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output short while pr is high
-xshort outp pr outn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 3.8 mV left across comparator 31 in track at ff, against 24 mV from the first 2/0.15 (simulated)
+xshort outp pr outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ end thresholds within 0.031 held LSB at ss and ff; at 12 um the charge that PR's fall puts on the outputs left their common mode 51 mV low at the latch edge (tt, 55 %)
 
 .ends

@@ -422,3 +422,41 @@ agrees within 0.015 mV on 12 samples. ``offset_method``, ``offset_real_th``
 and ``preamp_gain`` start at cycle 10 as well. The offset sigma barely moved
 (5.98 mV extracted, 4.01 mV on the schematic slice, 30 samples each), but
 ``end_thresholds`` at tt and 55 % duty fell from 0.061 to 0.043 held LSB.
+
+Offset sigma of the drawn slice
+-------------------------------
+
+With the search started after the loop settles, the offset sigma is 5.98 mV
+on the extracted slice and 4.01 mV on the schematic slice over the same 30
+seeds (the two netlists draw differently). To find where it comes from,
+samples 1 to 12 of the extracted bench were run with the mismatch of every
+device but one group removed (the kit's ``mult`` parameter scales only the
+mismatch term, so the draws stay in order). The input pairs alone gave
+3.73 mV, the latch alone 2.34 mV and everything else 0.89 mV, against
+3.4 mV for four 40 um^2 lvt devices and 5.4 mV at the latch's input over a
+gain of 2.4. Cutting the latch's and the SR latch's drawn wiring to a tenth
+moved no sample by more than 0.75 mV, and in the earlier bench the preamp
+outputs' wiring cut to a tenth moved six samples by 0.05 to 1.8 mV, so the
+extracted wiring is not the cause. The gap between the schematic and extracted figures is larger than two
+sets of 30 draws usually give, and is not explained.
+
+Regular-Vt input pairs would halve the pair term (5.86 against
+10.89 mV um), but with the gate at 0.68 V a pfet_01v8 needs about 1 V of
+source to gate, which leaves the tail cascode of the high pair 0.04 V and
+13 of its 20 uA, and 12 samples gave 7.5 mV. A latch input pair of twice the
+area (L of 1 um, set in the extracted netlist only) took 12 samples from
+6.37 to 5.61 mV. Halving the pair term needs four times the pair area, which
+adds to the 2 pF that each T/H output drives already, while the T/H settles
+with 0.07 ns to spare at ss. The row stays open.
+
+Preamp outputs pulled down by PR's fall
+---------------------------------------
+
+With the searches settled, ``preamp_edge_cm_k1`` still read 51 mV at tt and
+55 % duty, so the shift is the preamp's own. When PR falls, the output short
+puts its channel charge and its overlap on both outputs, about 90 mV of
+common mode at tt, and the outputs recover with the preamp's time constant
+(about 1.1 ns at tt), which the 55 % window does not give. A short of 8 um in
+place of 12 um gives 0.036 V at tt and 55 % and at most 0.043 held LSB of end
+threshold at every corner and duty, and the clocked gain at ss fell from
+2.12 to 2.08 (``preamp_gain``, all nine runs, schematic).

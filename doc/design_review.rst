@@ -127,14 +127,17 @@ slice in the comparator benches.
      - The latches reset when hold ends, so their kick lands while PR is
        high and the preamps recover during track. Kick-cancellation dummies
        were tried first and removed, because they held about 28 % of the
-       output capacitance through the window.
+       output capacitance through the window. The output short is 8 um,
+       because the charge that a 12 um short put on both outputs as PR fell
+       still left their common mode 51 mV low at tt and 55 % duty.
      - rows preamp_clocked_gain_k1, preamp_clocked_gain_k31,
        preamp_edge_cm_k1 and preamp_edge_cm_k31, at 45, 50 and 55 % duty
    * - 15
      - major
      - The 2/0.15 output short left -24 mV across comparator 31 in track at
        ff, which moved the end thresholds outward by 4.3 mV.
-     - A 12/0.15 lvt short.
+     - An 8/0.15 lvt short (0.043 held LSB at worst over the corners and
+       duties).
      - row end_thresholds (``preamp_gain.threshold_error_lsb``)
    * - 16
      - major
