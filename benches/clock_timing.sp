@@ -62,7 +62,8 @@ xcmp31 outn outp t31 t1 pr pl plb q31 qb31 vbp vbpc vdd_load 0 hf_comparator
 .csparam vhi={0.9*vdd}
 .save v(xclk.pld) v(clk) v(p1) v(p1b) v(p1eb) v(p2) v(p2b) v(pr) v(pl) v(plb) v(pe) i(vsup)
 .control
-tran 5p 30n 0 10p
+* the last edge measured is the next cycle's p1eb rise, at 23.2 ns at ss and 55 % duty
+tran 5p 25n 0 10p
 
 * fourth cycle, sampling near 17.5 ns
 let cycle = 4
