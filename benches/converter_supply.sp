@@ -31,11 +31,6 @@ xadc inp inn refp refn clk rst_n d4 d3 d2 d1 d0 vdd 0 hf_adc
 * their running currents within a few cycles; the held common mode is not judged here.
 .ic v(xadc.vcmb)=1.19
 
-* The clock generator's hold loop starts in track, where CLK high puts it. Left free, the
-* operating point of most mismatch samples falls back to gmin stepping, which on sample 28
-* crawled toward a mid-rail point of that loop for 45,000 iterations (9 minutes).
-.ic v(xadc.xclock.h)=0
-
 .csparam tfrom={tfrom}
 .csparam tstop={tstop}
 .csparam vsupply={vdd}
