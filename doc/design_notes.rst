@@ -397,13 +397,17 @@ needs the comparator drawn in two rows rather than one long row.
 A slow mismatch sample of the supply bench
 ------------------------------------------
 
-Mismatch sample 28 of ``converter_supply`` takes about 9.5 minutes where the
-other 29 take about one, in both clean-clone runs of the merged repairs, and
-in the second it overran the bench's 10-minute time-out, so the power and
-bias-reference rows had no value. Its power is 25.8 mW, like its neighbours.
-The cause of the slow steps is not found. The bench's time-out is now 30
-minutes, three times that run, and the T/H settling and spectrum benches have
-time-outs of three times their longest runs as well.
+Mismatch sample 28 of ``converter_supply`` takes about 10 minutes where the
+other 29 take about one. Newton's method fails on the operating point of
+most samples, because the SR latches and the clock generator's hold loop
+have no firm DC state, and ngspice falls back to gmin stepping. On sample 28
+that stepping takes 44,730 iterations (561 of its 611 seconds) and ends
+with the hold loop at mid-rail. An initial condition that puts the loop in
+track ends it in about 240 iterations, but it was not kept, because the
+bench averages the power from 15 to 30 ns while the CM loop is still
+settling, so the power follows the start state (samples 16 and 28 moved by
+0.20 and 0.13 mW). Measuring the power after the loop settles would remove
+that dependence and was not tried. The bench's time-out is 30 minutes.
 
 Offset search during the loop's start-up
 ----------------------------------------
@@ -460,3 +464,18 @@ common mode at tt, and the outputs recover with the preamp's time constant
 place of 12 um gives 0.036 V at tt and 55 % and at most 0.043 held LSB of end
 threshold at every corner and duty, and the clocked gain at ss fell from
 2.12 to 2.08 (``preamp_gain``, all nine runs, schematic).
+
+Block bench run time
+--------------------
+
+The clock timing bench ends at 25 ns in place of 30 ns, with every figure
+unchanged at tt and at ss at 45, 50 and 55 % duty, which saves 17 % of its
+CPU. Looser settings were tried on the other block benches and not kept. On
+``clock_timing`` a 20 ps step limit moved PLB to P2 by 4.3 ps, and 40 ps
+broke the edge figure. On ``track_hold_sfdr`` the 100 ps limit barely binds,
+because the clock edges set the time points, and reltol 2e-3 cut the CPU by
+a quarter but moved the SFDR at tt by 1.8 dB. On ``track_hold_settling`` a
+40 ps limit moved the held common mode by 0.5 mV. Doubling the CM loop's
+tail to 36 uA brought the start-up at ss from 370 to 270 ns, which would
+shorten every converter bench's wait, but took the loop's current at ff to
+72 uA against its 50 uA row, so it was not kept.
