@@ -188,9 +188,10 @@ def transistor(width, length, fingers, reach):
     shapes.append(("li", columns[0] - 0.165, GATE_STRAP - 0.085, columns[-1] + 0.165, GATE_STRAP + 0.085))
     shapes += [square("mcon", x, GATE_STRAP, 0.085) for x in columns]
 
-    # each strap only as far as its own stub
+    # each strap only as far as its own stub, which may belong to the device on the left
     for key, y in (("s", source_y), ("d", DRAIN_STRAP), ("g", GATE_STRAP)):
-        shapes.append(("met1", 0, y - STRAP / 2, max(diffusion, reach.get(key, 0)), y + STRAP / 2))
+        left = min(0, reach.get(key, 0) - 0.32)
+        shapes.append(("met1", left, y - STRAP / 2, max(diffusion, reach.get(key, 0)), y + STRAP / 2))
     return shapes, diffusion, finger, {"s": source_y, "d": DRAIN_STRAP, "g": GATE_STRAP}
 
 
@@ -261,10 +262,13 @@ class Drawing:
         self.labels.append((text, snap(x), snap(y), layer))
 
 
-def place_row(drawing, devices, x, row_y, flip, rail_y):
-    """devices left to right; returns their terminals as (net, column x, strap y) and the row's end"""
+def place_row(drawing, devices, x, row_y, flip, rail_y, share=False):
+    """devices left to right; returns their terminals as (net, column x, strap y) and the row's end.
+    With share, a terminal on the same net and strap as one of the device to its left reaches
+    that device's stub rather than taking a column of its own."""
     terminals = []
     previous_vt = None
+    previous = {}
     kind = "n" if flip else "p"
     rail_net = "vss" if flip else "vdd"
     for name, size, lvt, drain, gate, source in devices:
@@ -282,14 +286,18 @@ def place_row(drawing, devices, x, row_y, flip, rail_y):
             gates = ((gate, "g"),)
         wanted = [(net, key) for net, key in ((source, "s"),) + gates + ((drain, "d"),)
                   if not (key == "s" and net == rail_net)]
-        columns = []
+        columns, borrowed = [], []
         start = x + 0.2
         for net, key in wanted:
+            if share and not stacked and (net, key) in previous:
+                borrowed.append((net, key, previous[(net, key)]))
+                continue
             column = drawing.free_column(start)
             columns.append((net, key, column))
             start = column + 2 * COLUMN_PITCH
         slot = max(diffusion, max((c[2] for c in columns), default=x) - x + 0.2)
-        reach = {key: column - x + 0.16 for net, key, column in columns}
+        reach = {key: column - x + 0.16 for net, key, column in columns + borrowed}
+        previous = {} if stacked else {(net, key): column for net, key, column in columns + borrowed}
         if stacked:
             shapes, diffusion, finger, straps = stack(width, length, reach)
         else:
@@ -361,9 +369,9 @@ def comparator():
     latch_upper = [
         ("latch_in_p", LATCH_INPUT, True, "drain_n", "pre_p", "latch_tail"),
         ("latch_tail", latch_tail, False, "latch_tail", "plb", "vdd"),
-        ("latch_cross_pn", LATCH_CROSS_P, False, "dec_n", "dec_p", "drain_n"),
-        ("nor_r_p", SR_P, False, "qi", ("dec_n", "qbi"), "vdd"),
         ("buf_q_p", SR_P, False, "q", "qbi", "vdd"),
+        ("nor_r_p", SR_P, False, "qi", ("dec_n", "qbi"), "vdd"),
+        ("latch_cross_pn", LATCH_CROSS_P, False, "dec_n", "dec_p", "drain_n"),
     ]
     lower = [("sink", SINK, False, "pre_" + side, "vbn", "vss") for side in "pnp"]
     lower += [
@@ -372,12 +380,12 @@ def comparator():
         ("short", short, True, "pre_p", "pr", "pre_n"),
     ]
     latch_lower = [
-        ("latch_cross_nn", LATCH_CROSS_N, False, "dec_n", "dec_p", "vss"),
         ("reset_dn", LATCH_RESET, False, "drain_n", "plb", "vss"),
-        ("reset_on", LATCH_RESET, False, "dec_n", "plb", "vss"),
-        ("nor_r_n1", SR_N, False, "qi", "dec_n", "vss"),
-        ("nor_r_n2", SR_N, False, "qi", "qbi", "vss"),
         ("buf_q_n", SR_N, False, "q", "qbi", "vss"),
+        ("nor_r_n2", SR_N, False, "qi", "qbi", "vss"),
+        ("nor_r_n1", SR_N, False, "qi", "dec_n", "vss"),
+        ("reset_on", LATCH_RESET, False, "dec_n", "plb", "vss"),
+        ("latch_cross_nn", LATCH_CROSS_N, False, "dec_n", "dec_p", "vss"),
     ]
     return end_upper, end_lower, upper, lower, latch_upper, latch_lower
 
@@ -404,8 +412,9 @@ def localise(rows, index, swap=False):
 TRACKS = ["vss", "pr", "vbn", "", ("pre_p", "", "", "pre_n"), "", "pl", ("tail_a_c", "tail_b_c"), "ref_c",
           ("tail_a", "tail_b"), "vbp", ("tap1", "refn1"), "vbpc", ("tap2", "refn2"), "tap0", ("tap3", "refn3"),
           ("tap4", "refn4"), ("inp", "", "inn"), "vdd"]
-LATCH_TRACKS = ["plb", "", ("dec_p", "", "dec_n"), ("qi", "", "qbi"), ("q", "qb"), ("drain_n", "", "drain_p"),
-                "latch_tail"]
+LATCH_TRACKS = [("dec_p", "", "dec_n"), ("qbi", "", "qi"), "q", "plb", "drain_n", "latch_tail"]
+# nets that never leave their own half share one track with their mirror image
+HALF_TRACK = {"drain_p": "drain_n", "qb": "q"}
 PORTS = ["inp", "inn", "tap0", "tap1", "tap2", "tap3", "tap4", "refn1", "refn2", "refn3", "refn4",
          "pr", "pl", "plb", "q1", "q2", "q3", "q4", "qb1", "qb2", "qb3", "qb4", "vbp", "vbpc", "vdd", "vss"]
 DUMMY_SEGMENT = 2.19
@@ -415,12 +424,10 @@ END_DUMMY_N = (4, 2, 1)
 
 def track_name(net):
     if "." in net:
-        return net.split(".")[0]
-    if net[:2] == "qb" and net[2:].isdigit():
-        return "qb"
-    if net[:1] == "q" and net[1:].isdigit():
-        return "q"
-    return net
+        net = net.split(".")[0]
+    elif net[:1] == "q" and net.lstrip("qb").isdigit():
+        net = "q"
+    return HALF_TRACK.get(net, net)
 
 
 def track_plan(order, base, singles, pairs, offsets):
@@ -545,8 +552,17 @@ def build():
         found = found_upper + found_lower
         if latch_upper:
             latch_start = upper_end + VT_GAP
-            found_upper, upper_end = place_row(drawing, latch_upper, latch_start, upper_row, False, vdd_y)
-            found_lower, latch_end = place_row(drawing, latch_lower, latch_start, latch_row, True, local_vss_y)
+            found_upper, upper_end = place_row(drawing, latch_upper, latch_start, upper_row, False, vdd_y, True)
+
+            # the latch nmos row ends where the pmos row does, so that both rows' decision
+            # devices sit next to the centre
+            shapes, columns = len(drawing.shapes), list(drawing.columns)
+            found_lower, latch_end = place_row(drawing, latch_lower, latch_start, latch_row, True, local_vss_y, True)
+            if latch_end < upper_end:
+                del drawing.shapes[shapes:]
+                drawing.columns = columns
+                found_lower, latch_end = place_row(drawing, latch_lower, latch_start + upper_end - latch_end,
+                                                   latch_row, True, local_vss_y, True)
             found += found_upper + found_lower
             upper_end = max(upper_end, latch_end)
         return found, max(upper_end, lower_end)
@@ -565,7 +581,7 @@ def build():
         first_shape, first_column = len(drawing.shapes), len(drawing.columns)
         found, x = row_pair(localise(upper, index), localise(lower, index), start,
                             localise(latch_upper, index), localise(latch_lower, index))
-        centre = snap(x + 1.9)
+        centre = snap(x + 1.5)
         centres.append(centre)
         drawing.reserved += [centre + offset for offset in (-1.2, -0.6, 0, 0.6, 1.2)]
         for layer, x1, y1, x2, y2 in list(drawing.shapes[first_shape:]):
@@ -604,12 +620,12 @@ def build():
         name = track_name(net)
         both = columns + spans.get(swap_local(net), []) if name in pairs else columns
         left, right_end = min(both) - 0.2, max(both) + 0.2
-        if name in pairs and ("." in net or name in ("q", "qb")):
-            centre = centres[int(net.split(".")[-1] if "." in net else net.lstrip("qb")) - 1]
+        if name in pairs and "." in net:
+            centre = centres[int(net.split(".")[-1]) - 1]
             left, right_end = min(left, 2 * centre - right_end), max(right_end, 2 * centre - left)
         # every net that is not one comparator's own crosses the whole slice, so that each
         # comparator's two halves see the same tracks
-        if "." not in net and name not in ("q", "qb"):
+        if "." not in net and name != "q":
             left, right_end = 0.0, right
         pieces = [left]
         for centre in centres:
