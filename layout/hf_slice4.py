@@ -139,7 +139,7 @@ COLUMN_PITCH = 0.5        # vertical met2 stubs
 SLOT_GAP = 0.5
 VT_GAP = 0.8              # between lvt and standard devices
 TRACK_PITCH = 0.5
-TRACK_WIDTH = 0.3
+TRACK_WIDTH = 0.26
 STRAP = 0.32
 SOURCE_STRAP = 0.35       # strap centres beyond the diffusion
 DRAIN_STRAP = -0.35
@@ -412,7 +412,7 @@ def localise(rows, index, swap=False):
 TRACKS = ["vss", "pr", "vbn", "", ("pre_p", "", "", "pre_n"), "", "pl", ("tail_a_c", "tail_b_c"), "ref_c",
           ("tail_a", "tail_b"), "vbp", ("tap1", "refn1"), "vbpc", ("tap2", "refn2"), "tap0", ("tap3", "refn3"),
           ("tap4", "refn4"), ("inp", "", "inn"), "vdd"]
-LATCH_TRACKS = [("dec_p", "", "dec_n"), ("qbi", "", "qi"), "q", "plb", "drain_n", "latch_tail"]
+LATCH_TRACKS = [("dec_p", "", "dec_n"), ("qbi", "", "qi"), "plb", "q", "drain_n", "latch_tail"]
 # nets that never leave their own half share one track with their mirror image
 HALF_TRACK = {"drain_p": "drain_n", "qb": "q"}
 PORTS = ["inp", "inn", "tap0", "tap1", "tap2", "tap3", "tap4", "refn1", "refn2", "refn3", "refn4",
@@ -615,12 +615,15 @@ def build():
     spans.setdefault("pl", [1.0])
 
     # tracks, cut where a pair changes places; both nets of a pair span the same length,
-    # symmetric about their comparator's centre
+    # symmetric about their comparator's centre, except in the latch channel, where the mirror
+    # image already gives the two nets equal tracks and a shorter partner is crossed by fewer stubs
+    latch_names = {name for entry in LATCH_TRACKS for name in (entry if isinstance(entry, tuple) else (entry,))}
     for net, columns in spans.items():
         name = track_name(net)
-        both = columns + spans.get(swap_local(net), []) if name in pairs else columns
+        balanced = name in pairs and name not in latch_names
+        both = columns + spans.get(swap_local(net), []) if balanced else columns
         left, right_end = min(both) - 0.2, max(both) + 0.2
-        if name in pairs and "." in net:
+        if balanced and "." in net:
             centre = centres[int(net.split(".")[-1]) - 1]
             left, right_end = min(left, 2 * centre - right_end), max(right_end, 2 * centre - left)
         # every net that is not one comparator's own crosses the whole slice, so that each
