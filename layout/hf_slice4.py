@@ -250,11 +250,11 @@ class Drawing:
     def via(self, x, y):
         self.add("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
-    def stub(self, x, y_from, y_to):
+    def stub(self, x, y_from, y_to, via_to=True):
         """met2 from a strap to a track, narrow between its via pads"""
         low, high = min(y_from, y_to), max(y_from, y_to)
         self.add("met2", x - 0.07, low, x + 0.07, high)
-        for y in (low, high):
+        for y in (y_from, y_to) if via_to else (y_from,):
             self.add("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
             self.via(x, y)
 
@@ -412,7 +412,7 @@ def localise(rows, index, swap=False):
 TRACKS = ["vss", "pr", "vbn", "", ("pre_p", "", "", "pre_n"), "", "pl", ("tail_a_c", "tail_b_c"), "ref_c",
           ("tail_a", "tail_b"), "vbp", ("tap1", "refn1"), "vbpc", ("tap2", "refn2"), "tap0", ("tap3", "refn3"),
           ("tap4", "refn4"), ("inp", "", "inn"), "vdd"]
-LATCH_TRACKS = [("dec_p", "", "dec_n"), ("qbi", "", "qi"), "plb", "q", "drain_n", "latch_tail"]
+LATCH_TRACKS = [("dec_p", "", "dec_n"), ("qbi", "", "qi"), "plb", "q", "drain_n"]
 # nets that never leave their own half share one track with their mirror image
 HALF_TRACK = {"drain_p": "drain_n", "qb": "q"}
 PORTS = ["inp", "inn", "tap0", "tap1", "tap2", "tap3", "tap4", "refn1", "refn2", "refn3", "refn4",
@@ -546,6 +546,10 @@ def build():
     upper_row = latch_top + DEVICE_BELOW + 0.4 - TRACK_PITCH
     vdd_y = upper_row + finger_max_p + DEVICE_ABOVE + 1.0
 
+    # the latch tail joins its two halves in met2 over the latch pmos, clear of the channel
+    finger_max_latch_p = max(size[0] / size[2] for _, size, *rest in latch_upper)
+    singles["latch_tail"] = upper_row + finger_max_latch_p + SOURCE_STRAP + 0.75
+
     def row_pair(upper_devices, lower_devices, x, latch_upper=(), latch_lower=()):
         found_upper, upper_end = place_row(drawing, upper_devices, x, upper_row, False, vdd_y)
         found_lower, lower_end = place_row(drawing, lower_devices, x, lower_row, True, vss_y)
@@ -610,7 +614,7 @@ def build():
     # stubs
     spans = {}
     for net, column, y in terminals:
-        drawing.stub(column, y, track_y(net, column))
+        drawing.stub(column, y, track_y(net, column), track_name(net) != "latch_tail")
         spans.setdefault(net, []).append(column)
     spans.setdefault("pl", [1.0])
 
@@ -630,9 +634,10 @@ def build():
         # comparator's two halves see the same tracks
         if "." not in net and name != "q":
             left, right_end = 0.0, right
+        overhead = name == "latch_tail"
         pieces = [left]
         for centre in centres:
-            if left < centre < right_end:
+            if left < centre < right_end and not overhead:
                 before, after = track_y(net, centre - 0.01), track_y(net, centre + 0.01)
                 if before > after:
                     offset = offsets[name]
@@ -644,7 +649,7 @@ def build():
         pieces.append(right_end)
         for start, stop in zip(pieces[0::2], pieces[1::2]):
             y = track_y(net, (start + stop) / 2)
-            drawing.add("met1", start, y - TRACK_WIDTH / 2, stop, y + TRACK_WIDTH / 2)
+            drawing.add("met2" if overhead else "met1", start, y - TRACK_WIDTH / 2, stop, y + TRACK_WIDTH / 2)
         if net in PORTS and net not in ("vdd", "vss"):
             drawing.label(net.upper(), left + 0.1, track_y(net, left + 0.1))
 
