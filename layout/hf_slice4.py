@@ -412,7 +412,7 @@ def localise(rows, index, swap=False):
 TRACKS = ["vss", "pr", "vbn", "", ("pre_p", "", "", "pre_n"), "", "pl", ("tail_a_c", "tail_b_c"), "ref_c",
           ("tail_a", "tail_b"), "vbp", ("tap1", "refn1"), "vbpc", ("tap2", "refn2"), "tap0", ("tap3", "refn3"),
           ("tap4", "refn4"), ("inp", "", "inn"), "vdd"]
-LATCH_TRACKS = [("dec_p", "", "dec_n"), ("qbi", "", "qi"), "plb", "q", "drain_n"]
+LATCH_TRACKS = [("dec_p", "", "dec_n"), "plb", ("qi", "", "qbi"), "q", "drain_n"]
 # nets that never leave their own half share one track with their mirror image
 HALF_TRACK = {"drain_p": "drain_n", "qb": "q"}
 PORTS = ["inp", "inn", "tap0", "tap1", "tap2", "tap3", "tap4", "refn1", "refn2", "refn3", "refn4",
