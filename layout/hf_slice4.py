@@ -264,8 +264,9 @@ class Drawing:
 
 def place_row(drawing, devices, x, row_y, flip, rail_y, share=False):
     """devices left to right; returns their terminals as (net, column x, strap y) and the row's end.
-    With share, a terminal on the same net and strap as one of the device to its left reaches
-    that device's stub rather than taking a column of its own."""
+    With share (the latch rows), a drain's stub comes before its gate's, which puts the cross-coupled
+    gates nearest the centre, and a terminal on the same net and strap as one of the device to its
+    left reaches that device's stub rather than taking a column of its own."""
     terminals = []
     previous_vt = None
     previous = {}
@@ -284,8 +285,10 @@ def place_row(drawing, devices, x, row_y, flip, rail_y, share=False):
         else:
             diffusion = fingers * length + (fingers + 1) * SOURCE_DRAIN
             gates = ((gate, "g"),)
-        wanted = [(net, key) for net, key in ((source, "s"),) + gates + ((drain, "d"),)
-                  if not (key == "s" and net == rail_net)]
+        order = ((source, "s"),) + gates + ((drain, "d"),)
+        if share and not stacked:
+            order = ((source, "s"), (drain, "d")) + gates
+        wanted = [(net, key) for net, key in order if not (key == "s" and net == rail_net)]
         columns, borrowed = [], []
         start = x + 0.2
         for net, key in wanted:
