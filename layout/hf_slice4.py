@@ -624,10 +624,10 @@ def build():
     # tracks, cut where a pair changes places; both nets of a pair span the same length,
     # symmetric about their comparator's centre, except in the latch channel, where the mirror
     # image already gives the two nets equal tracks and a shorter partner is crossed by fewer stubs
-    latch_names = {name for entry in LATCH_TRACKS for name in (entry if isinstance(entry, tuple) else (entry,))}
+    latch_pairs = {name for entry in LATCH_TRACKS if isinstance(entry, tuple) for name in entry}
     for net, columns in spans.items():
         name = track_name(net)
-        balanced = name in pairs and name not in latch_names
+        balanced = name in pairs and name not in latch_pairs
         both = columns + spans.get(swap_local(net), []) if balanced else columns
         left, right_end = min(both) - 0.2, max(both) + 0.2
         if balanced and "." in net:
