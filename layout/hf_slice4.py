@@ -264,9 +264,8 @@ class Drawing:
 
 def place_row(drawing, devices, x, row_y, flip, rail_y, share=False):
     """devices left to right; returns their terminals as (net, column x, strap y) and the row's end.
-    With share (the latch rows), a drain's stub comes before its gate's, which puts the cross-coupled
-    gates nearest the centre, and a terminal on the same net and strap as one of the device to its
-    left reaches that device's stub rather than taking a column of its own."""
+    With share, a terminal on the same net and strap as one of the device to its left reaches
+    that device's stub rather than taking a column of its own."""
     terminals = []
     previous_vt = None
     previous = {}
@@ -285,10 +284,8 @@ def place_row(drawing, devices, x, row_y, flip, rail_y, share=False):
         else:
             diffusion = fingers * length + (fingers + 1) * SOURCE_DRAIN
             gates = ((gate, "g"),)
-        order = ((source, "s"),) + gates + ((drain, "d"),)
-        if share and not stacked:
-            order = ((source, "s"), (drain, "d")) + gates
-        wanted = [(net, key) for net, key in order if not (key == "s" and net == rail_net)]
+        wanted = [(net, key) for net, key in ((source, "s"),) + gates + ((drain, "d"),)
+                  if not (key == "s" and net == rail_net)]
         columns, borrowed = [], []
         start = x + 0.2
         for net, key in wanted:
@@ -415,7 +412,7 @@ def localise(rows, index, swap=False):
 TRACKS = ["vss", "pr", "vbn", "", ("pre_p", "", "", "pre_n"), "", "pl", ("tail_a_c", "tail_b_c"), "ref_c",
           ("tail_a", "tail_b"), "vbp", ("tap1", "refn1"), "vbpc", ("tap2", "refn2"), "tap0", ("tap3", "refn3"),
           ("tap4", "refn4"), ("inp", "", "inn"), "vdd"]
-LATCH_TRACKS = [("dec_p", "", "dec_n"), "plb", ("qi", "", "qbi"), "q", "drain_n"]
+LATCH_TRACKS = [("dec_p", "", "dec_n"), ("qbi", "", "qi"), "plb", "q", "drain_n"]
 # nets that never leave their own half share one track with their mirror image
 HALF_TRACK = {"drain_p": "drain_n", "qb": "q"}
 PORTS = ["inp", "inn", "tap0", "tap1", "tap2", "tap3", "tap4", "refn1", "refn2", "refn3", "refn4",
