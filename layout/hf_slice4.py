@@ -139,7 +139,7 @@ COLUMN_PITCH = 0.5        # vertical met2 stubs
 SLOT_GAP = 0.5
 VT_GAP = 0.8              # between lvt and standard devices
 TRACK_PITCH = 0.5
-TRACK_WIDTH = 0.3
+TRACK_WIDTH = 0.26
 STRAP = 0.32
 SOURCE_STRAP = 0.35       # strap centres beyond the diffusion
 DRAIN_STRAP = -0.35
@@ -188,9 +188,10 @@ def transistor(width, length, fingers, reach):
     shapes.append(("li", columns[0] - 0.165, GATE_STRAP - 0.085, columns[-1] + 0.165, GATE_STRAP + 0.085))
     shapes += [square("mcon", x, GATE_STRAP, 0.085) for x in columns]
 
-    # each strap only as far as its own stub
+    # each strap only as far as its own stub, which may belong to the device on the left
     for key, y in (("s", source_y), ("d", DRAIN_STRAP), ("g", GATE_STRAP)):
-        shapes.append(("met1", 0, y - STRAP / 2, max(diffusion, reach.get(key, 0)), y + STRAP / 2))
+        left = min(0, reach.get(key, 0) - 0.32)
+        shapes.append(("met1", left, y - STRAP / 2, max(diffusion, reach.get(key, 0)), y + STRAP / 2))
     return shapes, diffusion, finger, {"s": source_y, "d": DRAIN_STRAP, "g": GATE_STRAP}
 
 
@@ -249,11 +250,11 @@ class Drawing:
     def via(self, x, y):
         self.add("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
-    def stub(self, x, y_from, y_to):
+    def stub(self, x, y_from, y_to, via_to=True):
         """met2 from a strap to a track, narrow between its via pads"""
         low, high = min(y_from, y_to), max(y_from, y_to)
         self.add("met2", x - 0.07, low, x + 0.07, high)
-        for y in (low, high):
+        for y in (y_from, y_to) if via_to else (y_from,):
             self.add("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
             self.via(x, y)
 
@@ -261,10 +262,13 @@ class Drawing:
         self.labels.append((text, snap(x), snap(y), layer))
 
 
-def place_row(drawing, devices, x, row_y, flip, rail_y):
-    """devices left to right; returns their terminals as (net, column x, strap y) and the row's end"""
+def place_row(drawing, devices, x, row_y, flip, rail_y, share=False):
+    """devices left to right; returns their terminals as (net, column x, strap y) and the row's end.
+    With share, a terminal on the same net and strap as one of the device to its left reaches
+    that device's stub rather than taking a column of its own."""
     terminals = []
     previous_vt = None
+    previous = {}
     kind = "n" if flip else "p"
     rail_net = "vss" if flip else "vdd"
     for name, size, lvt, drain, gate, source in devices:
@@ -282,14 +286,18 @@ def place_row(drawing, devices, x, row_y, flip, rail_y):
             gates = ((gate, "g"),)
         wanted = [(net, key) for net, key in ((source, "s"),) + gates + ((drain, "d"),)
                   if not (key == "s" and net == rail_net)]
-        columns = []
+        columns, borrowed = [], []
         start = x + 0.2
         for net, key in wanted:
+            if share and not stacked and (net, key) in previous:
+                borrowed.append((net, key, previous[(net, key)]))
+                continue
             column = drawing.free_column(start)
             columns.append((net, key, column))
             start = column + 2 * COLUMN_PITCH
         slot = max(diffusion, max((c[2] for c in columns), default=x) - x + 0.2)
-        reach = {key: column - x + 0.16 for net, key, column in columns}
+        reach = {key: column - x + 0.16 for net, key, column in columns + borrowed}
+        previous = {} if stacked else {(net, key): column for net, key, column in columns + borrowed}
         if stacked:
             shapes, diffusion, finger, straps = stack(width, length, reach)
         else:
@@ -361,9 +369,9 @@ def comparator():
     latch_upper = [
         ("latch_in_p", LATCH_INPUT, True, "drain_n", "pre_p", "latch_tail"),
         ("latch_tail", latch_tail, False, "latch_tail", "plb", "vdd"),
-        ("latch_cross_pn", LATCH_CROSS_P, False, "dec_n", "dec_p", "drain_n"),
-        ("nor_r_p", SR_P, False, "qi", ("dec_n", "qbi"), "vdd"),
         ("buf_q_p", SR_P, False, "q", "qbi", "vdd"),
+        ("nor_r_p", SR_P, False, "qi", ("dec_n", "qbi"), "vdd"),
+        ("latch_cross_pn", LATCH_CROSS_P, False, "dec_n", "dec_p", "drain_n"),
     ]
     lower = [("sink", SINK, False, "pre_" + side, "vbn", "vss") for side in "pnp"]
     lower += [
@@ -372,12 +380,12 @@ def comparator():
         ("short", short, True, "pre_p", "pr", "pre_n"),
     ]
     latch_lower = [
-        ("latch_cross_nn", LATCH_CROSS_N, False, "dec_n", "dec_p", "vss"),
         ("reset_dn", LATCH_RESET, False, "drain_n", "plb", "vss"),
-        ("reset_on", LATCH_RESET, False, "dec_n", "plb", "vss"),
-        ("nor_r_n1", SR_N, False, "qi", "dec_n", "vss"),
-        ("nor_r_n2", SR_N, False, "qi", "qbi", "vss"),
         ("buf_q_n", SR_N, False, "q", "qbi", "vss"),
+        ("nor_r_n2", SR_N, False, "qi", "qbi", "vss"),
+        ("nor_r_n1", SR_N, False, "qi", "dec_n", "vss"),
+        ("reset_on", LATCH_RESET, False, "dec_n", "plb", "vss"),
+        ("latch_cross_nn", LATCH_CROSS_N, False, "dec_n", "dec_p", "vss"),
     ]
     return end_upper, end_lower, upper, lower, latch_upper, latch_lower
 
@@ -404,8 +412,9 @@ def localise(rows, index, swap=False):
 TRACKS = ["vss", "pr", "vbn", "", ("pre_p", "", "", "pre_n"), "", "pl", ("tail_a_c", "tail_b_c"), "ref_c",
           ("tail_a", "tail_b"), "vbp", ("tap1", "refn1"), "vbpc", ("tap2", "refn2"), "tap0", ("tap3", "refn3"),
           ("tap4", "refn4"), ("inp", "", "inn"), "vdd"]
-LATCH_TRACKS = ["plb", "", ("dec_p", "", "dec_n"), ("qi", "", "qbi"), ("q", "qb"), ("drain_n", "", "drain_p"),
-                "latch_tail"]
+LATCH_TRACKS = [("dec_p", "", "dec_n"), ("qbi", "", "qi"), "plb", "q", "drain_n"]
+# nets that never leave their own half share one track with their mirror image
+HALF_TRACK = {"drain_p": "drain_n", "qb": "q"}
 PORTS = ["inp", "inn", "tap0", "tap1", "tap2", "tap3", "tap4", "refn1", "refn2", "refn3", "refn4",
          "pr", "pl", "plb", "q1", "q2", "q3", "q4", "qb1", "qb2", "qb3", "qb4", "vbp", "vbpc", "vdd", "vss"]
 DUMMY_SEGMENT = 2.19
@@ -415,12 +424,10 @@ END_DUMMY_N = (4, 2, 1)
 
 def track_name(net):
     if "." in net:
-        return net.split(".")[0]
-    if net[:2] == "qb" and net[2:].isdigit():
-        return "qb"
-    if net[:1] == "q" and net[1:].isdigit():
-        return "q"
-    return net
+        net = net.split(".")[0]
+    elif net[:1] == "q" and net.lstrip("qb").isdigit():
+        net = "q"
+    return HALF_TRACK.get(net, net)
 
 
 def track_plan(order, base, singles, pairs, offsets):
@@ -539,14 +546,27 @@ def build():
     upper_row = latch_top + DEVICE_BELOW + 0.4 - TRACK_PITCH
     vdd_y = upper_row + finger_max_p + DEVICE_ABOVE + 1.0
 
+    # the latch tail joins its two halves in met2 over the latch pmos, clear of the channel
+    finger_max_latch_p = max(size[0] / size[2] for _, size, *rest in latch_upper)
+    singles["latch_tail"] = upper_row + finger_max_latch_p + SOURCE_STRAP + 0.75
+
     def row_pair(upper_devices, lower_devices, x, latch_upper=(), latch_lower=()):
         found_upper, upper_end = place_row(drawing, upper_devices, x, upper_row, False, vdd_y)
         found_lower, lower_end = place_row(drawing, lower_devices, x, lower_row, True, vss_y)
         found = found_upper + found_lower
         if latch_upper:
             latch_start = upper_end + VT_GAP
-            found_upper, upper_end = place_row(drawing, latch_upper, latch_start, upper_row, False, vdd_y)
-            found_lower, latch_end = place_row(drawing, latch_lower, latch_start, latch_row, True, local_vss_y)
+            found_upper, upper_end = place_row(drawing, latch_upper, latch_start, upper_row, False, vdd_y, True)
+
+            # the latch nmos row ends where the pmos row does, so that both rows' decision
+            # devices sit next to the centre
+            shapes, columns = len(drawing.shapes), list(drawing.columns)
+            found_lower, latch_end = place_row(drawing, latch_lower, latch_start, latch_row, True, local_vss_y, True)
+            if latch_end < upper_end:
+                del drawing.shapes[shapes:]
+                drawing.columns = columns
+                found_lower, latch_end = place_row(drawing, latch_lower, latch_start + upper_end - latch_end,
+                                                   latch_row, True, local_vss_y, True)
             found += found_upper + found_lower
             upper_end = max(upper_end, latch_end)
         return found, max(upper_end, lower_end)
@@ -565,7 +585,7 @@ def build():
         first_shape, first_column = len(drawing.shapes), len(drawing.columns)
         found, x = row_pair(localise(upper, index), localise(lower, index), start,
                             localise(latch_upper, index), localise(latch_lower, index))
-        centre = snap(x + 1.9)
+        centre = snap(x + 1.5)
         centres.append(centre)
         drawing.reserved += [centre + offset for offset in (-1.2, -0.6, 0, 0.6, 1.2)]
         for layer, x1, y1, x2, y2 in list(drawing.shapes[first_shape:]):
@@ -594,26 +614,30 @@ def build():
     # stubs
     spans = {}
     for net, column, y in terminals:
-        drawing.stub(column, y, track_y(net, column))
+        drawing.stub(column, y, track_y(net, column), track_name(net) != "latch_tail")
         spans.setdefault(net, []).append(column)
     spans.setdefault("pl", [1.0])
 
     # tracks, cut where a pair changes places; both nets of a pair span the same length,
-    # symmetric about their comparator's centre
+    # symmetric about their comparator's centre, except in the latch channel, where the mirror
+    # image already gives the two nets equal tracks and a shorter partner is crossed by fewer stubs
+    latch_pairs = {name for entry in LATCH_TRACKS if isinstance(entry, tuple) for name in entry}
     for net, columns in spans.items():
         name = track_name(net)
-        both = columns + spans.get(swap_local(net), []) if name in pairs else columns
+        balanced = name in pairs and name not in latch_pairs
+        both = columns + spans.get(swap_local(net), []) if balanced else columns
         left, right_end = min(both) - 0.2, max(both) + 0.2
-        if name in pairs and ("." in net or name in ("q", "qb")):
-            centre = centres[int(net.split(".")[-1] if "." in net else net.lstrip("qb")) - 1]
+        if balanced and "." in net:
+            centre = centres[int(net.split(".")[-1]) - 1]
             left, right_end = min(left, 2 * centre - right_end), max(right_end, 2 * centre - left)
         # every net that is not one comparator's own crosses the whole slice, so that each
         # comparator's two halves see the same tracks
-        if "." not in net and name not in ("q", "qb"):
+        if "." not in net and name != "q":
             left, right_end = 0.0, right
+        overhead = name == "latch_tail"
         pieces = [left]
         for centre in centres:
-            if left < centre < right_end:
+            if left < centre < right_end and not overhead:
                 before, after = track_y(net, centre - 0.01), track_y(net, centre + 0.01)
                 if before > after:
                     offset = offsets[name]
@@ -625,7 +649,7 @@ def build():
         pieces.append(right_end)
         for start, stop in zip(pieces[0::2], pieces[1::2]):
             y = track_y(net, (start + stop) / 2)
-            drawing.add("met1", start, y - TRACK_WIDTH / 2, stop, y + TRACK_WIDTH / 2)
+            drawing.add("met2" if overhead else "met1", start, y - TRACK_WIDTH / 2, stop, y + TRACK_WIDTH / 2)
         if net in PORTS and net not in ("vdd", "vss"):
             drawing.label(net.upper(), left + 0.1, track_y(net, left + 0.1))
 
