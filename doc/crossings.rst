@@ -6,8 +6,9 @@ low R and C). The specification's ranges also allow the crossings below, and
 each block's shortest bench was run once at each of them with ``make
 crossings`` (``signoff/crossings/crossings.toml``), outside CI. The figures
 below are from one such run after the preamp, clock, T/H, ladder and latch
-repairs of the drawn slice. The decision time is from the extracted slice, the
-rest from the schematic.
+repairs of the drawn slice, before the preamp's output short went from 12 to
+8 um. The decision rows are from the extracted slice with its rewired latch
+and the 8 um short, the rest from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -163,20 +164,27 @@ with an asterisk.
      - 10.4
      - 6.9
    * - Decision time from PLB at 8 mV, ns (1.2)
-     - DEC1
-     - DEC2
-     - DEC3
-     - DEC4
-     - DEC5
+     - 0.89
+     - 0.64
+     - 0.52
+     - 1.00
+     - 0.58
    * - Wrong decisions at 8 mV (0)
-     - ERR1
-     - ERR2
-     - ERR3
-     - ERR4
-     - ERR5
+     - 0
+     - 0
+     - 6 *
+     - 0
+     - 0
 
-Every block works at every crossing. The misses, all listed in
-``signoff/pending`` under ``corner_crossings``, are these:
+The misses, all listed in ``signoff/pending`` under ``corner_crossings``,
+are these:
+
+- At ff_cold the drawn slice makes 6 wrong decisions at 8 mV of overdrive,
+  where the table before this round's latch rewiring and 8 um short had
+  none. Comparators 16 and 31 stop following the alternating input. The
+  cause was not found before this table was written. The PR margin there
+  (0.07 ns with the 12 um short) and the weaker output short are the first
+  suspects.
 
 - The track phase at ss_hot (0.88 ns) and the early switch gap there
   (80.2 ps). The poly resistors of the latch delay rise by about 0.5e-3 per

@@ -391,8 +391,27 @@ and one more between its two nets took this to 67 fF and the decision at ss to
 more. With the kick dummies gone as well the outputs carry 58.5 fF, and the
 decision is 0.77, 1.24 and 0.59 ns at tt, ss and ff, with P2 falling 0.20 ns
 before the slowest SR output at ss (``comparator_decision`` with
-``signoff sim``, extracted). The row stays open at ss. A shorter output route
-needs the comparator drawn in two rows rather than one long row.
+``signoff sim``, extracted). Scaling the extracted capacitors of that run showed that the latch's own
+wiring was the larger share. Each StrongARM output carried 13.4 fF, each SR
+node 11 fF and each latch drain 10 fF, and cut to a tenth they gave 0.86,
+1.04 and 1.13 ns at ss, where the preamp outputs cut to a tenth gave 1.14 ns.
+The capacitance between the two StrongARM outputs costs about twice as much
+as their other capacitance, because the two nodes move apart during
+regeneration. The StrongARM outputs had run 32 um across the latch, because
+the cross-coupled devices sat at the outer end of each half, and every stub
+from the far row crossed the partner's track. The cross-coupled devices now
+sit next to each comparator's centre, with the NOR gates beside them and the
+buffers, the tail and the drain resets outside them. The drains and outputs
+stay in their own half on one shared track, each net of a latch pair has its
+own track span, and the tail joins its halves in metal 2 above the latch
+pmos. The StrongARM outputs now carry about 8 fF and the SR nodes about
+9.6 fF, and the slice is 424 x 49.8 um. With the 8 um output short as well,
+the decision takes 0.70, 1.00 and 0.53 ns at tt, ss and ff, and P2 falls
+0.034 ns after the slowest SR output at ss (``comparator_decision`` with
+``signoff sim``, extracted). One channel order with the clock line
+between the decision and SR pairs gained 0.013 ns at ss but moved
+comparator 1's offset without mismatch from -0.7 to -4.5 mV, for no
+capacitance imbalance that could be found, and was not kept.
 
 A slow mismatch sample of the supply bench
 ------------------------------------------
@@ -451,7 +470,14 @@ source to gate, which leaves the tail cascode of the high pair 0.04 V and
 area (L of 1 um, set in the extracted netlist only) took 12 samples from
 6.37 to 5.61 mV. Halving the pair term needs four times the pair area, which
 adds to the 2 pF that each T/H output drives already, while the T/H settles
-with 0.07 ns to spare at ss. The row stays open.
+with 0.07 ns to spare at ss.
+
+On the slice with the rewired latch and the 8 um output short the row gives
+4.68 mV over the same 30 seeds (``comparator_offset`` with ``signoff sim``,
+extracted), which meets it. The new netlist lists its devices in another
+order, so each seed draws differently, and most of the change from 5.98 mV is
+that redraw rather than the design. The row holds on these seeds with little
+margin, and the Pelgrom estimate of about 4.2 mV is the better guide.
 
 Preamp outputs pulled down by PR's fall
 ---------------------------------------

@@ -234,10 +234,12 @@ slice in the comparator benches.
        against the 5 fF estimate, and the decision at 8 mV took 1.40 ns at
        ss, with P2 falling 0.37 ns before the slowest SR output.
      - Spaced output tracks, the output short drawn beside the loads and the
-       kick dummies removed (58.5 fF, 1.24 ns at ss). Not closed: a shorter
-       route needs the comparator drawn in two rows.
+       kick dummies removed (58.5 fF, 1.24 ns at ss). The latch's own wiring
+       was the larger share, so its cross-coupled devices now sit at each
+       comparator's centre with short, separate tracks (StrongARM outputs
+       13.4 to 8 fF), which gives 1.00 ns at ss with P2 falling 0.034 ns
+       after the slowest SR output.
      - rows decision_time and p2_after_decision on the extracted slice
-       (pending at ss)
 
 Not a fault: the stretch offset of 3 mV is out of reach with these input
 devices, because the pairs alone give 3.5 mV.

@@ -112,8 +112,9 @@ Comparators and ladder
        gain measured at the latch edge (``preamp_gain.clocked_gain_k1``):
        4.4 mV at tt (G = 2.43 at 55 % duty) and 4.7 mV at ss (G = 2.12),
        against 4.4 mV at the planned G of 2.5. The 30-sample runs at tt give
-       4.19 mV on the schematic slice and 6.00 mV on the extracted slice,
-       which is not explained yet.
+       4.01 mV on the schematic slice and 4.68 mV on the extracted slice
+       (5.98 mV on the slice before its latch was rewired, whose netlist
+       draws differently from the same seeds).
      - 4.5 mV design, 5 mV specified
      - ``comparator_offset.offset_mv`` over 30 mismatch samples
    * - Ladder mismatch

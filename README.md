@@ -24,17 +24,16 @@ clock come from outside the macro.
 
 ## Results
 
-The figures below are from two clean-clone runs of `.ci/run` (`make check`) on
-the commits that merged the preamp, T/H and ladder repairs and moved the
-comparator benches onto the drawn slice, at the corners of
-`signoff/hagstone_flash.limits.toml`: tt (1.80 V, 27 C), ss (1.71 V, -40 C,
-high R and C) and ff (1.89 V, 85 C, low R and C). Rows marked extracted
-simulate the drawn slice's extracted netlist (capacitance only) with the other
-blocks from the schematic. The rest are from the schematic. Mismatch rows use
-30 fixed-seed samples at tt. The two runs gave the same figures, except that
-the second lost mismatch sample 28 of `converter_supply` to that bench's
-10-minute time-out, so the power and bias-reference rows over mismatch are
-from the first. The time-out is now 30 minutes.
+The converter, T/H, bias and clock figures below are from the last
+clean-clone run of `.ci/run` (`make check`), before this round changed the
+preamp's output short from 12 to 8 um and rewired the slice's latch. The
+comparator figures (offset, decision, slice, preamp gain) are from `signoff
+sim` runs of this round on the final circuits and layout. The corners are
+those of `signoff/hagstone_flash.limits.toml`: tt (1.80 V, 27 C), ss (1.71 V,
+-40 C, high R and C) and ff (1.89 V, 85 C, low R and C). Rows marked
+extracted simulate the drawn slice's extracted netlist (capacitance only) with
+the other blocks from the schematic. The rest are from the schematic. Mismatch
+rows use 30 fixed-seed samples at tt.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -46,10 +45,10 @@ from the first. The time-out is now 30 minutes.
 | Power, ladder included (`converter_sndr.power_mw`) | at most 28 mW at tt | 25.83 mW | met |
 | Power in every mismatch sample (`converter_supply.power_mw`) | at most 28 mW | 24.93 to 27.21 mW | met |
 | Bias reference over mismatch (`converter_supply.iref_ua`) | sigma at most 3 % of the mean | 2.1 % | met |
-| Comparator offset sigma (`comparator_offset.offset_mv`) | at most 5 mV | 6.00 mV, extracted | pending |
-| Decision time at 8 mV from PLB (`comparator_decision.decision_ns`) | at most 1.2 ns | 0.78 / 1.22 / 0.59 ns, extracted | pending at ss |
-| Drawn slice alone, decision time at 8 mV (`slice_decision.decision_ns`) | decisions right | 0.78 / 1.17 / 0.60 ns, no error, extracted | met |
-| Drawn slice, Magic and KLayout DRC, netgen LVS | clean, match | clean, match, 22,967 um^2 | met |
+| Comparator offset sigma (`comparator_offset.offset_mv`) | at most 5 mV | 4.68 mV, extracted | met (stretch 3 mV not met) |
+| Decision time at 8 mV from PLB (`comparator_decision.decision_ns`) | at most 1.2 ns | 0.70 / 1.00 / 0.53 ns, extracted | met |
+| Drawn slice alone, decision time at 8 mV (`slice_decision.decision_ns`) | at most 1.2 ns | 0.70 / 1.03 / 0.54 ns, no error, extracted | met |
+| Drawn slice, Magic and KLayout DRC, netgen LVS | clean, match | clean, match, 21,112 um^2 | met |
 | T/H settling from the sampling instant (`track_hold_settling.settle_ns`) | at most 1.0 ns | 0.74 / 0.93 / 0.91 ns | met |
 | T/H SFDR at 95.3125 MHz (`track_hold_sfdr.sfdr_db`) | at least 38 dB | 62.3 / 50.9 / 52.6 dB | met |
 | CM loop phase margin (`cm_servo_loop.phase_margin_deg`) | at least 60 deg | 79.6 / 80.4 / 78.8 deg | met |
@@ -64,14 +63,19 @@ from the first. The time-out is now 30 minutes.
 The project's own rows (preamp gain at the latch edge, clock timing at 45, 50
 and 55 % duty, and others) are in `signoff/hagstone_flash.toml`, and every row
 not met is listed with its figure in `signoff/pending`. The preamp's gain at
-the latch edge now holds at every corner and duty (2.12 at ss at worst), and
-every clock row holds at 45, 50 and 55 % duty, with edges of 59 ps at ss at
-worst. The main misses are the comparator offset and the decision time at ss
-on the extracted slice (6.00 mV and 1.22 ns), where each preamp output carries
-58.5 fF of drawn wiring against a 5 fF estimate, the end thresholds (0.061
-held LSB at tt at 55 %), the preamp's output time constant (0.74 to 1.46 ns
-against 0.3 ns) and the T/H gain at ff (0.825). The crossing corners are in
-`doc/crossings.rst`, from a run before this round of repairs.
+the latch edge holds at every corner and duty (2.08 at ss at worst), its
+output common mode at the latch edge stays within 36 mV of its static level,
+and the end thresholds within 0.043 held LSB. The decision at ss came from
+1.22 to 1.00 ns once the latch's cross-coupled devices moved to each
+comparator's centre, where the StrongARM outputs carry 8 fF of wiring in place
+of 13 fF. The offset sigma meets its row on these seeds with little margin
+(4.68 mV, against a Pelgrom estimate of about 4.2 mV). The main misses are the
+preamp's output time constant (0.73 to 1.42 ns against 0.3 ns), the T/H gain
+at ff (0.825), the offset on a T/H loaded by real preamps against the bench's
+capacitor (1.41 and 0.10 mV on two samples against 0.3 mV) and the crossing corners in
+`doc/crossings.rst`, where the drawn slice makes wrong decisions at 8 mV at
+ff_cold (1.89 V, -40 C), a failure that this round brought in and that is not
+mended yet.
 
 The settling row is timed from the sampling instant, the rise of the early
 switch's gate. The clock generator adds 0.39 ns (tt) to 0.48 ns (ss) from the
@@ -112,7 +116,11 @@ the rest of the sign-off ran beside each bench.
 | track_hold_sfdr | 12 min at worst | | |
 
 The whole `.ci/run` took 49 minutes of wall time (2940 s) and about 377
-minutes of CPU time, against an aim of 30 and a limit of 45 minutes. The
+minutes of CPU time, against an aim of 30 and a limit of 45 minutes. Since
+then the offset search starts at cycle 10 (about 1.6 minutes a sample), the
+preamp gain runs last 112 ns (about 3.3 minutes each), the clock timing runs
+end at 25 ns (17 % less CPU each), and the longest project rows are listed
+first, so that they do not start last. The
 typical SNDR run is the last to end: it starts about 15 minutes in, after the
 30 offset samples, the three decision runs, the T/H settling runs and the T/H
 spectrum runs that come before it in the locked row order. On a 2-core
