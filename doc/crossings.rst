@@ -181,10 +181,12 @@ are these:
 
 - At ff_cold the drawn slice makes 6 wrong decisions at 8 mV of overdrive,
   where the table before this round's latch rewiring and 8 um short had
-  none. Comparators 16 and 31 stop following the alternating input. The
-  cause was not found before this table was written. The PR margin there
-  (0.07 ns with the 12 um short) and the weaker output short are the first
-  suspects.
+  none. Comparators 16 and 31 stop following the alternating input. On the
+  schematic slice at ff_cold the 8 um short gives no error (0.40 ns) and the
+  12 um short leaves comparators without any decision, so the short alone is
+  not the cause. The comparators there sit close to failing, and the PR
+  release 0.07 ns after the T/H settles (with the 12 um short) is the first
+  suspect. The cause was not confirmed.
 
 - The track phase at ss_hot (0.88 ns) and the early switch gap there
   (80.2 ps). The poly resistors of the latch delay rise by about 0.5e-3 per
