@@ -183,7 +183,7 @@ are these:
   where the table before this round's latch rewiring and 8 um short had
   none. Comparators 16 and 31 stop following the alternating input. On the
   schematic slice at ff_cold the 8 um short gives no error (0.40 ns) and the
-  12 um short leaves comparators without any decision, so the short alone is
+  12 um short leaves a comparator undecided in some cycle, so the short alone is
   not the cause. The comparators there sit close to failing, and the PR
   release 0.07 ns after the T/H settles (with the 12 um short) is the first
   suspect. The cause was not confirmed.
