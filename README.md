@@ -120,7 +120,10 @@ minutes of CPU time, against an aim of 30 and a limit of 45 minutes. Since
 then the offset search starts at cycle 10 (about 1.6 minutes a sample), the
 preamp gain runs last 112 ns (about 3.3 minutes each), the clock timing runs
 end at 25 ns (17 % less CPU each), and the longest project rows are listed
-first, so that they do not start last. The
+first, so that they do not start last. A clean-clone run on the commit with
+these changes took 65 minutes (3888 s), with two other simulations running
+beside it for about 15 minutes, so the check is well over its 45-minute
+limit. The
 typical SNDR run is the last to end: it starts about 15 minutes in, after the
 30 offset samples, the three decision runs, the T/H settling runs and the T/H
 spectrum runs that come before it in the locked row order. On a 2-core
