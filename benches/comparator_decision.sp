@@ -7,7 +7,9 @@ comparator decision time at 8 mV, comparators 1, 16 and 31 on three drawn slices
 .param x0 = 0
 .param first = 16m
 .param search = 1
-.param start = 6
+* the search starts at cycle 10 of a settled start, when the held common mode has come within
+* about 1 mV of its running level at every corner (held_cm_drift_mv, held_cm_level_mv)
+.param start = 10
 * eight halvings from 16 mV end on a 0.125 mV step, far below the 8 mV overdrive
 .param steps = 8
 .param cycles = 4
@@ -25,7 +27,7 @@ xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t
 xbias vbn vbp vbpc vdd 0 hf_bias
 
 * clock, 200 MHz, high for duty of the period, sampling on the falling edge
-vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {duty*5n - 50p} 5n)
+vclk clk_s 0 pulse({vdd} 0 {duty*5n} 50p 50p {(1 - duty)*5n - 50p} 5n)
 rclk clk_s clk 50
 xclock clk p1 p1b p1eb p2 p2b pr pl plb pe vdd 0 hf_clock_gen
 cpe pe 0 20f
@@ -138,14 +140,62 @@ bm31 m31 0 i = v(update)*1.3863e9*v(m31)
 * sampled node have no firm dc state; without it the first time step failed at ss
 .option rshunt=1e12
 
+* settled start: every hold frame starts in track, with the loop's capacitor and sampled node near
+* their running levels; vcmb_start is corrected below from a first cycle at this corner
+.param vcmb_start = 1.02
+.ic v(xclock.h)=0 v(xclock16.h)=0 v(xclock31.h)=0 v(vcmb)={vcmb_start} v(xloop.sense)={(vrefp + vrefn)/2}
+
 .csparam vhalf = {vdd/2}
+.csparam search = {start}
 .csparam start = {start + steps + 2}
+.csparam ttrack = {duty*5n - 0.1n}
 .csparam cycles = {cycles}
 .csparam tstop = {(start + steps + 2 + cycles)*5n + 2.5n}
-.save v(alt) v(p2) v(plb) v(q1) v(q16) v(q31)
+.save v(alt) v(p2) v(plb) v(q1) v(q16) v(q31) v(vcmb) v(t16) v(th1p) v(th1n) v(th16p) v(th16n) v(th31p) v(th31n)
 
 .control
+
+* first cycle from the track state: the held common mode's drop from vcmb at this corner sets
+* the vcmb that puts it on T16, and the run starts again from there
+tran 10p 5n 0 50p
+let held_cm = (v(th1p) + v(th1n))/2 - v(t16)
+meas tran vtrack find v(vcmb) at=$&ttrack
+meas tran held avg held_cm from=4.4n to=4.9n
+let vstart = vtrack - held
+alterparam vcmb_start = $&vstart
+reset
 tran 10p $&tstop 0 50p
+
+* held common mode of the three T/Hs just before each latch clock edge from the search on
+let span = start + cycles - search
+let first_levels = vector(3)
+let last_levels = vector(3)
+let held_cm_level_mv = 0
+let index = 0
+let cm1 = (v(th1p) + v(th1n))/2 - v(t16)
+let cm16 = (v(th16p) + v(th16n))/2 - v(t16)
+let cm31 = (v(th31p) + v(th31n))/2 - v(t16)
+foreach k 1 16 31
+  let held_cm = cm$k
+  let levels = vector(span + 1)
+  let cycle = 0
+  while cycle <= span
+    let tedge = (search + cycle)*5n
+    meas tran tplb when v(plb)=$&vhalf fall=1 td=$&tedge
+    let tfrom = tplb - 0.4n
+    let tto = tplb - 0.05n
+    meas tran level avg held_cm from=$&tfrom to=$&tto
+    let levels[cycle] = level
+    let cycle = cycle + 1
+  end
+  let first_levels[index] = (levels[0] + levels[1])/2
+  let last_levels[index] = (levels[span] + levels[span - 1])/2
+  let held_cm_level_mv = max(held_cm_level_mv, vecmax(abs(levels))*1e3)
+  let index = index + 1
+end
+let held_cm_drift_mv = vecmax(abs(last_levels - first_levels))*1e3
+echo "held_cm_drift_mv = $&held_cm_drift_mv"
+echo "held_cm_level_mv = $&held_cm_level_mv"
 
 * every latch figure is timed from plb falling at the latches, from the second cycle of
 * alternating sign on, because the first may not toggle the SR latches
@@ -154,8 +204,8 @@ let errors = 0
 let margin = 1
 let cycle = start
 while cycle < start + cycles
-  let edge = cycle + 1
-  meas tran tplb when v(plb)=$&vhalf fall=$&edge
+  let tedge = cycle*5n
+  meas tran tplb when v(plb)=$&vhalf fall=1 td=$&tedge
   meas tran tp2fall when v(p2)=$&vhalf fall=1 td=$&tplb
   let tsampled = tplb - 2n
   meas tran sign find v(alt) at=$&tsampled

@@ -6,9 +6,8 @@ comparator 1 input offset on the drawn slice, one transient successive approxima
 .param x0 = 0
 .param first = 32m
 .param search = 1
-* the search starts at cycle 10, once the T/H's held common mode is within about 20 mV of its
-* settled level: started at cycle 6 it ran while that level still fell 25 mV a cycle, and an early
-* wrong decision left results up to 3 mV off; cycles 10 and 12 agree within 0.015 mV on 12 samples
+* the search starts at cycle 10 of a settled start, when the held common mode has come within
+* about 1 mV of its running level at every corner (held_cm_drift_mv, held_cm_level_mv)
 .param start = 10
 * the first step is half of first, so eight steps run from 16 mV to 0.125 mV and reach 32 mV either way
 .param steps = 8
@@ -26,7 +25,7 @@ xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t
 xbias vbn vbp vbpc vdd 0 hf_bias
 
 * clock, 200 MHz, high for duty of the period, sampling on the falling edge
-vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {duty*5n - 50p} 5n)
+vclk clk_s 0 pulse({vdd} 0 {duty*5n} 50p 50p {(1 - duty)*5n - 50p} 5n)
 rclk clk_s clk 50
 xclock clk p1 p1b p1eb p2 p2b pr pl plb pe vdd 0 hf_clock_gen
 cpe pe 0 20f
@@ -78,16 +77,50 @@ bm1 m1 0 i = v(update)*1.3863e9*v(m1)
 * sampled node have no firm dc state
 .option rshunt=1e12
 
+* settled start: the hold frame starts in track, with the loop's capacitor and sampled node near
+* their running levels; vcmb_start is corrected below from a first cycle at this corner and sample
+.param vcmb_start = 1.02
+.ic v(xclock.h)=0 v(vcmb)={vcmb_start} v(xloop.sense)={(vrefp + vrefn)/2}
+
 .csparam vhalf = {vdd/2}
-.csparam last = {start + steps + 1}
+.csparam start = {start}
+.csparam ttrack = {duty*5n - 0.1n}
+.csparam steps = {steps}
 .csparam tstop = {(start + steps)*5n + 2.1n}
-.save v(th1p) v(th1n) v(t1) v(t31) v(plb)
+.save v(th1p) v(th1n) v(t1) v(t16) v(t31) v(plb) v(vcmb)
 
 .control
+
+* first cycle from the track state: the held common mode's drop from vcmb at this corner sets
+* the vcmb that puts it on T16, and the run starts again from there
+tran 10p 5n 0 50p
+let held_cm = (v(th1p) + v(th1n))/2 - v(t16)
+meas tran vtrack find v(vcmb) at=$&ttrack
+meas tran held avg held_cm from=4.4n to=4.9n
+let vstart = vtrack - held
+alterparam vcmb_start = $&vstart
+reset
 tran 10p $&tstop 0 50p
 
+* held common mode just before each latch clock edge of the search
+let held_cm = (v(th1p) + v(th1n))/2 - v(t16)
+let levels = vector(steps + 1)
+let cycle = 0
+while cycle <= steps
+  let tedge = (start + cycle)*5n
+  meas tran tplb when v(plb)=$&vhalf fall=1 td=$&tedge
+  let tfrom = tplb - 0.4n
+  let tto = tplb - 0.05n
+  meas tran level avg held_cm from=$&tfrom to=$&tto
+  let levels[cycle] = level
+  let cycle = cycle + 1
+end
+let held_cm_drift_mv = abs(levels[steps] + levels[steps - 1] - levels[0] - levels[1])/2*1e3
+let held_cm_level_mv = vecmax(abs(levels))*1e3
+echo "held_cm_drift_mv = $&held_cm_drift_mv"
+echo "held_cm_level_mv = $&held_cm_level_mv"
+
 * offset: the comparator's input at the last latch clock edge, less T1 - T31
-meas tran tplb when v(plb)=$&vhalf fall=$&last
 let din = v(th1n) - v(th1p) - v(t1) + v(t31)
 meas tran dedge find din at=tplb
 let offset_mv = dedge*1e3
