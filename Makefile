@@ -59,7 +59,7 @@ converter: build
 
 # each block's shortest bench at the corners that the ranges allow beyond the sign-off's
 # three; its figures are copied into doc/crossings.rst
-CROSSING_BENCHES := bias_startup clock_timing cm_servo_loop switch_ron track_hold_settling comparator_decision
+CROSSING_BENCHES := bias_startup clock_timing cm_servo_loop switch_ron track_hold_settling comparator_decision converter_startup
 CROSSING_CORNERS := ss_hot,ff_hot_low_supply,ff_cold,ss_low_passives,ff_high_passives
 
 crossings: build

@@ -37,13 +37,16 @@ xload_short 0 pr 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m={31 - used} ad=2.3
 xload_tail vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m={31 - used} ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_reset 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={4*(31 - used)} ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* every slice sits on its own track-and-hold, so that it sees the T/H's track level,
-* sampling step and settling; the first T/H's common-mode loop sets vcmb for all of them,
-* and 1.62 pF on each T/H output stands for the other 27 preamps' inputs (offset_real_th)
+* every slice sits on its own track-and-hold, with its own common-mode loop, so that it sees the
+* T/H's track level, sampling step, settling and loop as in the converter; 1.62 pF on each T/H
+* output stands for the other 27 preamps' inputs (offset_real_th). One loop for all three T/Hs
+* saw three times the early switches and settled about three times slower.
 xloop vcmb t16 th1p th1n pr vbn vbp vdd 0 hf_cm_loop
+xloop16 vcmb16 t16 th16p th16n pr_16 vbn vbp vdd 0 hf_cm_loop
+xloop31 vcmb31 t16 th31p th31n pr_31 vbn vbp vdd 0 hf_cm_loop
 
 * the other T/Hs switch on clock generators of their own, so each clock generator drives one
-* T/H as in the converter; their PR and latch clocks are left unloaded
+* T/H and one loop as in the converter; their latch clocks are left unloaded
 xclock16 clk p1_16 p1b_16 p1eb_16 p2_16 p2b_16 pr_16 pl_16 plb_16 pe_16 vdd 0 hf_clock_gen
 xclock31 clk p1_31 p1b_31 p1eb_31 p2_31 p2b_31 pr_31 pl_31 plb_31 pe_31 vdd 0 hf_clock_gen
 
@@ -90,7 +93,7 @@ bin16p in16p_s 0 v = {vcmi} + (0 + v(x16) + v(alt)*{od})/(2*{th_gain})
 bin16n in16n_s 0 v = {vcmi} - (0 + v(x16) + v(alt)*{od})/(2*{th_gain})
 rin16p in16p_s in16p 50
 rin16n in16n_s in16n 50
-xth16 in16p in16n th16p th16n p1_16 p1b_16 p1eb_16 p2_16 p2b_16 vcmb vbn vdd 0 hf_track_hold
+xth16 in16p in16n th16p th16n p1_16 p1b_16 p1eb_16 p2_16 p2b_16 vcmb16 vbn vdd 0 hf_track_hold
 cth16p th16p 0 1.62p
 cth16n th16n 0 1.62p
 xslice_mid th16n th16p t14 t15 t16 t17 t18 t17 t16 t15 t14 pr pl plb q15 q16 q17 q18 qb15 qb16 qb17 qb18 vbp vbpc vdd 0 hf_slice4
@@ -115,7 +118,7 @@ bin31p in31p_s 0 v = {vcmi} + (v(t31) - v(t1) + v(x31) + v(alt)*{od})/(2*{th_gai
 bin31n in31n_s 0 v = {vcmi} - (v(t31) - v(t1) + v(x31) + v(alt)*{od})/(2*{th_gain})
 rin31p in31p_s in31p 50
 rin31n in31n_s in31n 50
-xth31 in31p in31n th31p th31n p1_31 p1b_31 p1eb_31 p2_31 p2b_31 vcmb vbn vdd 0 hf_track_hold
+xth31 in31p in31n th31p th31n p1_31 p1b_31 p1eb_31 p2_31 p2b_31 vcmb31 vbn vdd 0 hf_track_hold
 cth31p th31p 0 1.62p
 cth31n th31n 0 1.62p
 xslice_high th31n th31p t27 t28 t29 t30 t31 t4 t3 t2 t1 pr pl plb q28 q29 q30 q31 qb28 qb29 qb30 qb31 vbp vbpc vdd 0 hf_slice4
@@ -141,9 +144,13 @@ bm31 m31 0 i = v(update)*1.3863e9*v(m31)
 .option rshunt=1e12
 
 * settled start: every hold frame starts in track, with the loop's capacitor and sampled node near
-* their running levels; vcmb_start is corrected below from a first cycle at this corner
-.param vcmb_start = 1.02
-.ic v(xclock.h)=0 v(xclock16.h)=0 v(xclock31.h)=0 v(vcmb)={vcmb_start} v(xloop.sense)={(vrefp + vrefn)/2}
+* their running levels; each vcmb start is corrected below from a first cycle at this corner
+.param vcmb_start1 = 1.02
+.param vcmb_start16 = 1.02
+.param vcmb_start31 = 1.02
+.ic v(xclock.h)=0 v(xclock16.h)=0 v(xclock31.h)=0
+.ic v(vcmb)={vcmb_start1} v(vcmb16)={vcmb_start16} v(vcmb31)={vcmb_start31}
+.ic v(xloop.sense)={(vrefp + vrefn)/2} v(xloop16.sense)={(vrefp + vrefn)/2} v(xloop31.sense)={(vrefp + vrefn)/2}
 
 .csparam vhalf = {vdd/2}
 .csparam search = {start}
@@ -151,18 +158,24 @@ bm31 m31 0 i = v(update)*1.3863e9*v(m31)
 .csparam ttrack = {duty*5n - 0.1n}
 .csparam cycles = {cycles}
 .csparam tstop = {(start + steps + 2 + cycles)*5n + 2.5n}
-.save v(alt) v(p2) v(plb) v(q1) v(q16) v(q31) v(vcmb) v(t16) v(th1p) v(th1n) v(th16p) v(th16n) v(th31p) v(th31n)
+.save v(alt) v(p2) v(plb) v(q1) v(q16) v(q31) v(vcmb) v(vcmb16) v(vcmb31) v(t16) v(th1p) v(th1n) v(th16p) v(th16n) v(th31p) v(th31n)
 
 .control
 
-* first cycle from the track state: the held common mode's drop from vcmb at this corner sets
-* the vcmb that puts it on T16, and the run starts again from there
+* first cycle from the track state: each held common mode's drop from its vcmb at this corner
+* sets the vcmb that puts it on T16, and the run starts again from there
 tran 10p 5n 0 50p
-let held_cm = (v(th1p) + v(th1n))/2 - v(t16)
-meas tran vtrack find v(vcmb) at=$&ttrack
-meas tran held avg held_cm from=4.4n to=4.9n
-let vstart = vtrack - held
-alterparam vcmb_start = $&vstart
+let cm1 = (v(th1p) + v(th1n))/2 - v(t16)
+let cm16 = (v(th16p) + v(th16n))/2 - v(t16)
+let cm31 = (v(th31p) + v(th31n))/2 - v(t16)
+meas tran vtrack1 find v(vcmb) at=$&ttrack
+meas tran vtrack16 find v(vcmb16) at=$&ttrack
+meas tran vtrack31 find v(vcmb31) at=$&ttrack
+foreach k 1 16 31
+  meas tran held avg cm$k from=4.4n to=4.9n
+  let vstart = vtrack$k - held
+  alterparam vcmb_start$k = $&vstart
+end
 reset
 tran 10p $&tstop 0 50p
 

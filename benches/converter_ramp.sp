@@ -4,7 +4,7 @@ whole converter on a slow ramp
 
 .param duty=0.5
 .param tsample=5n
-.param tstart=420n
+.param tstart=60n
 .param nramp=142
 .param tramp={nramp*tsample}
 .param vspan=1.1
@@ -20,8 +20,7 @@ rclk clkin clk 50
 vrst rstin 0 pwl(0 0 10n 0 10.1n {vdd})
 rrst rstin rst_n 50
 
-* ramp over 1.1 Vpp differential, 50 ohm a side, after the converter's start-up time
-* (row converter_startup_time) with margin
+* ramp over 1.1 Vpp differential, 50 ohm a side, twelve cycles into a settled start
 vinp inpsrc 0 pwl(0 {vcmi-vspan/4} {tstart} {vcmi-vspan/4} {tstart+tramp} {vcmi+vspan/4})
 vinn innsrc 0 pwl(0 {vcmi+vspan/4} {tstart} {vcmi+vspan/4} {tstart+tramp} {vcmi-vspan/4})
 rinp inpsrc inp 50
@@ -29,12 +28,17 @@ rinn innsrc inn 50
 
 xadc inp inn refp refn clk rst_n d4 d3 d2 d1 d0 vdd 0 hf_adc
 
+* settled start: the hold frame starts in track, with the loop's capacitor and sampled node near
+* their running levels; vcmb_start is set below for this corner's temperature
+.param vcmb_start = 1.02
+.ic v(xadc.xclock.h)=0 v(xadc.vcmb)={vcmb_start} v(xadc.xloop.sense)={(vrefp + vrefn)/2}
+
 .csparam tsample={tsample}
 .csparam tfirst={tstart+5n}
 .csparam tlast={tstart+tramp+20n}
 .csparam vhalf={vdd/2}
 .csparam samples_per_lsb={0.03125/(vspan/nramp)}
-.save v(d4) v(d3) v(d2) v(d1) v(d0) v(xadc.pl)
+.save v(d4) v(d3) v(d2) v(d1) v(d0) v(xadc.pl) v(xadc.plb) v(xadc.outp) v(xadc.outn) v(xadc.vcmb)
 .save v(xadc.t1) v(xadc.t2) v(xadc.t3) v(xadc.t4) v(xadc.t5) v(xadc.t6) v(xadc.t7) v(xadc.t8) v(xadc.t9) v(xadc.t10) v(xadc.t11) v(xadc.t12) v(xadc.t13) v(xadc.t14) v(xadc.t15) v(xadc.t16) v(xadc.t17) v(xadc.t18) v(xadc.t19) v(xadc.t20) v(xadc.t21) v(xadc.t22) v(xadc.t23) v(xadc.t24) v(xadc.t25) v(xadc.t26) v(xadc.t27) v(xadc.t28) v(xadc.t29) v(xadc.t30) v(xadc.t31)
 * ngspice drops trtol to 1 for the whole circuit once an XSPICE device is present. The
 * encoder's bridges and d_cosim hold no analog charge, so xtrtol=7 restores the default
@@ -43,7 +47,37 @@ xadc inp inn refp refn clk rst_n d4 d3 d2 d1 d0 vdd 0 hf_adc
 .option reltol=2e-3
 .control
 set xtrtol=7
+
+* VCMB's running track level falls about 2.3 mV/K with the followers' threshold (1.169 V at ss
+* and -40 C, 0.879 V at ff and 85 C, from the block benches' settled starts). The run cannot
+* take it from a first cycle as they do, because d_cosim does not start again after a reset.
+let vstart = 1.0136 - 2.324m*($temp - 27)
+alterparam vcmb_start = $&vstart
+reset
 tran 100p $&tlast
+
+* held common mode just before each latch clock edge of the record; the first and last eight
+* cycles see opposite ends of the ramp, where the T/H's common mode is the same
+let held_cm = (v(xadc.outp) + v(xadc.outn))/2 - v(xadc.t16)
+let count = floor(($&tlast - $&tfirst)/$&tsample)
+let levels = vector(count)
+let k = 0
+while k < count
+  let tedge = $&tfirst + k*$&tsample - 1n
+  meas tran tplb when v(xadc.plb)=$&vhalf fall=1 td=$&tedge
+  let tfrom = tplb - 0.4n
+  let tto = tplb - 0.05n
+  meas tran level avg held_cm from=$&tfrom to=$&tto
+  let levels[k] = level
+  let k = k + 1
+end
+let held_cm_drift_mv = abs(mean(levels[count - 8, count - 1]) - mean(levels[0, 7]))*1e3
+let held_cm_level_mv = vecmax(abs(levels))*1e3
+echo "held_cm_drift_mv = $&held_cm_drift_mv"
+echo "held_cm_level_mv = $&held_cm_level_mv"
+let tlate = $&tlast - 2.6n
+meas tran vcmb_track_v find v(xadc.vcmb) at=$&tlate
+echo "vcmb_track_v = $&vcmb_track_v"
 echo "samples_per_lsb = $&samples_per_lsb"
 linearize v(d4) v(d3) v(d2) v(d1) v(d0) v(xadc.pl) v(xadc.t1) v(xadc.t2) v(xadc.t3) v(xadc.t4) v(xadc.t5) v(xadc.t6) v(xadc.t7) v(xadc.t8) v(xadc.t9) v(xadc.t10) v(xadc.t11) v(xadc.t12) v(xadc.t13) v(xadc.t14) v(xadc.t15) v(xadc.t16) v(xadc.t17) v(xadc.t18) v(xadc.t19) v(xadc.t20) v(xadc.t21) v(xadc.t22) v(xadc.t23) v(xadc.t24) v(xadc.t25) v(xadc.t26) v(xadc.t27) v(xadc.t28) v(xadc.t29) v(xadc.t30) v(xadc.t31)
 

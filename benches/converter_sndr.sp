@@ -5,7 +5,7 @@ whole converter, coherent sine near Nyquist
 .param tsample=5n
 .param fin=95.3125meg
 .param amplitude={0.5*pow(10, -0.5/20)}
-.param twarm=420n
+.param twarm=60n
 .param npoints=128
 .param latency=3
 
@@ -21,13 +21,18 @@ vrst rstin 0 pwl(0 0 10n 0 10.1n {vdd})
 rrst rstin rst_n 50
 
 * -0.5 dBFS at 95.3125 MHz (61 cycles in 128 samples), 50 ohm a side; the record
-* starts after the converter's start-up time (row converter_startup_time) with margin
+* starts twelve cycles into a settled start
 vinp inpsrc 0 sin({vcmi} {amplitude/2} {fin} 0 0 0)
 vinn innsrc 0 sin({vcmi} {-amplitude/2} {fin} 0 0 0)
 rinp inpsrc inp 50
 rinn innsrc inn 50
 
 xadc inp inn refp refn clk rst_n d4 d3 d2 d1 d0 vdd 0 hf_adc
+
+* settled start: the hold frame starts in track, with the loop's capacitor and sampled node near
+* their running levels; vcmb_start is set below for this corner's temperature
+.param vcmb_start = 1.02
+.ic v(xadc.xclock.h)=0 v(xadc.vcmb)={vcmb_start} v(xadc.xloop.sense)={(vrefp + vrefn)/2}
 
 .csparam tsample={tsample}
 .csparam tfirst={twarm+latency*tsample}
@@ -37,7 +42,8 @@ xadc inp inn refp refn clk rst_n d4 d3 d2 d1 d0 vdd 0 hf_adc
 .csparam vsupply={vdd}
 .csparam vtop={vrefp}
 .csparam vbottom={vrefn}
-.save v(d4) v(d3) v(d2) v(d1) v(d0) i(vsup) i(vrefp) i(vrefn)
+.csparam vhalf={vdd/2}
+.save v(d4) v(d3) v(d2) v(d1) v(d0) i(vsup) i(vrefp) i(vrefn) v(xadc.plb) v(xadc.outp) v(xadc.outn) v(xadc.vcmb) v(xadc.t16)
 * ngspice drops trtol to 1 for the whole circuit once an XSPICE device is present. The
 * encoder's bridges and d_cosim hold no analog charge, so xtrtol=7 restores the default
 * (2.2 times less CPU at ss, held values within 0.4 mV and codes unchanged). reltol 2e-3
@@ -45,7 +51,37 @@ xadc inp inn refp refn clk rst_n d4 d3 d2 d1 d0 vdd 0 hf_adc
 .option reltol=2e-3
 .control
 set xtrtol=7
+
+* VCMB's running track level falls about 2.3 mV/K with the followers' threshold (1.169 V at ss
+* and -40 C, 0.879 V at ff and 85 C, from the block benches' settled starts). The run cannot
+* take it from a first cycle as they do, because d_cosim does not start again after a reset.
+let vstart = 1.0136 - 2.324m*($temp - 27)
+alterparam vcmb_start = $&vstart
+reset
 tran 100p $&tlast
+
+* held common mode just before the latch clock edges of the recorded samples; the first and last 16
+* samples span about eight periods of the tone each, over which its own share averages out
+let held_cm = (v(xadc.outp) + v(xadc.outn))/2 - v(xadc.t16)
+let count = $&npoints
+let levels = vector(count)
+let k = 0
+while k < count
+  let tedge = $&tpower + k*$&tsample - 1n
+  meas tran tplb when v(xadc.plb)=$&vhalf fall=1 td=$&tedge
+  let tfrom = tplb - 0.4n
+  let tto = tplb - 0.05n
+  meas tran level avg held_cm from=$&tfrom to=$&tto
+  let levels[k] = level
+  let k = k + 1
+end
+let held_cm_drift_mv = abs(mean(levels[count - 16, count - 1]) - mean(levels[0, 15]))*1e3
+let held_cm_level_mv = vecmax(abs(levels))*1e3
+echo "held_cm_drift_mv = $&held_cm_drift_mv"
+echo "held_cm_level_mv = $&held_cm_level_mv"
+let tlate = $&tlast - 2.6n
+meas tran vcmb_track_v find v(xadc.vcmb) at=$&tlate
+echo "vcmb_track_v = $&vcmb_track_v"
 
 * supply plus the power into the ladder, over the recorded cycles
 meas tran isupply avg i(vsup) from=$&tpower to=$&tlast

@@ -1,7 +1,7 @@
 converter start-up from a supply ramp: bias, clock, T/H with its common-mode loop, preamp loads
 
 .param tramp=100n
-.param tstop=600n
+.param tstop=500n
 
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
 vrp vrefp 0 {vrefp}

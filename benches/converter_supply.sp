@@ -25,11 +25,11 @@ rinn innsrc inn 50
 
 xadc inp inn refp refn clk rst_n d4 d3 d2 d1 d0 vdd 0 hf_adc
 
-* The loop's sampled sense node has no dc path in the operating point, so VCMB would
-* start at a rail. It starts here at its settled typical value instead (about 1.19 V at
-* the sampling edge, converter_startup), where the followers and preamp tails draw
-* their running currents within a few cycles; the held common mode is not judged here.
-.ic v(xadc.vcmb)=1.19
+* The loop's sampled node has no dc path in the operating point, and the hold frame has no
+* firm dc state. Both start at their running levels instead: the frame in track, and VCMB at
+* its typical track level (the settled start of converter_ramp gives 1.008 V at tt), so the
+* followers and preamp tails draw their running currents from the first cycle.
+.ic v(xadc.xclock.h)=0 v(xadc.vcmb)=1.01 v(xadc.xloop.sense)={(vrefp + vrefn)/2}
 
 .csparam tfrom={tfrom}
 .csparam tstop={tstop}

@@ -6,7 +6,7 @@ checks of the offset measurement at comparator 1
 .param x0 = 0
 .param first = 32m
 .param search = 1
-* the search as in comparator_offset, started once the held common mode has settled
+* the search as in comparator_offset, from cycle 10 of a settled start
 .param start = 10
 .param steps = 8
 .param plant = 0
@@ -24,7 +24,7 @@ xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t
 xbias vbn vbp vbpc vdd 0 hf_bias
 
 * clock, 200 MHz, high for duty of the period, sampling on the falling edge
-vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {duty*5n - 50p} 5n)
+vclk clk_s 0 pulse({vdd} 0 {duty*5n} 50p 50p {(1 - duty)*5n - 50p} 5n)
 rclk clk_s clk 50
 xclock clk p1 p1b p1eb p2 p2b pr pl plb pe vdd 0 hf_clock_gen
 cpe pe 0 20f
@@ -75,27 +75,63 @@ cm1 m1 0 1
 bx1 0 x1 i = v(update)*2.7726e9*v(m1)*(v(q1) > v(vdd)/2 ? -1 : 1)
 bm1 m1 0 i = v(update)*1.3863e9*v(m1)
 
+
+* settled start: the hold frame starts in track, with the loop's capacitor and sampled node near
+* their running levels; vcmb_start is corrected below from a first cycle at this corner and sample
+.param vcmb_start = 1.02
+.ic v(xclock.h)=0 v(vcmb)={vcmb_start} v(xloop.sense)={(vrefp + vrefn)/2}
+
 .csparam vhalf = {vdd/2}
-.csparam last = {start + steps + 1}
+.csparam start = {start}
+.csparam steps = {steps}
+.csparam ttrack = {duty*5n - 0.1n}
 .csparam tstop = {(start + steps)*5n + 2.1n}
-.save v(x1) v(q1) v(plb) v(th1p) v(th1n) v(t1) v(t31)
+.save v(x1) v(q1) v(plb) v(th1p) v(th1n) v(t1) v(t31) v(t16) v(vcmb)
 
 .control
-op
+
+* first cycle from the track state: the held common mode's drop from vcmb at this corner sets
+* the vcmb that puts it on T16, and every run below starts from there
+tran 10p 5n 0 50p
+let held_cm = (v(th1p) + v(th1n))/2 - v(t16)
+meas tran vtrack find v(vcmb) at=$&ttrack
+meas tran held avg held_cm from=4.4n to=4.9n
+let vstart = vtrack - held
+alterparam vcmb_start = $&vstart
 
 * search with and without 10 mV planted; the offset is the T/H's output at the last latch
 * clock edge, less T1 - T31
+let held_cm_drift_mv = 0
+let held_cm_level_mv = 0
 foreach amount 0 0.01
   alterparam plant = $amount
   reset
   tran 10p $&tstop
-  meas tran tplb when v(plb)=$&vhalf fall=$&last
+  let tedge = (start + steps)*5n
+  meas tran tplb when v(plb)=$&vhalf fall=1 td=$&tedge
   let din = v(th1n) - v(th1p) - v(t1) + v(t31)
   meas tran dedge find din at=tplb
   let tread = $&tstop - 50p
   meas tran xfinal find v(x1) at=tread
   set edge_$amount = $&dedge
   set search_$amount = $&xfinal
+
+  * held common mode just before each latch clock edge of the search
+  let held_cm = (v(th1p) + v(th1n))/2 - v(t16)
+  let levels = vector(steps + 1)
+  let cycle = 0
+  while cycle <= steps
+    let tedge = (start + cycle)*5n
+    meas tran tplb when v(plb)=$&vhalf fall=1 td=$&tedge
+    let tfrom = tplb - 0.4n
+    let tto = tplb - 0.05n
+    meas tran level avg held_cm from=$&tfrom to=$&tto
+    let levels[cycle] = level
+    let cycle = cycle + 1
+  end
+  let drift = abs(levels[steps] + levels[steps - 1] - levels[0] - levels[1])/2*1e3
+  let held_cm_drift_mv = max(held_cm_drift_mv, drift)
+  let held_cm_level_mv = max(held_cm_level_mv, vecmax(abs(levels))*1e3)
 end
 
 * bisection of x over +-20 mV, ten cycles a step, decision read in the tenth
@@ -126,5 +162,7 @@ echo "search_mv = $&search_mv"
 echo "method_gap_mv = $&method_gap_mv"
 echo "offset_mv = $&offset_mv"
 echo "planted_error_mv = $&planted_error_mv"
+echo "held_cm_drift_mv = $&held_cm_drift_mv"
+echo "held_cm_level_mv = $&held_cm_level_mv"
 .endc
 .end

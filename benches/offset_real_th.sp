@@ -6,7 +6,7 @@ comparator 1 of the drawn slice, offset on a T/H loaded by real preamps against 
 .param x0 = 0
 .param first = 32m
 .param search = 1
-* the search as in comparator_offset, started once the held common mode has settled
+* the search as in comparator_offset, from cycle 10 of a settled start
 .param start = 10
 .param steps = 8
 .param loaded = 0
@@ -24,7 +24,7 @@ xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t
 xbias vbn vbp vbpc vdd 0 hf_bias
 
 * clock, 200 MHz, high for duty of the period, sampling on the falling edge
-vclk clk_s 0 pulse(0 {vdd} 0 50p 50p {duty*5n - 50p} 5n)
+vclk clk_s 0 pulse({vdd} 0 {duty*5n} 50p 50p {(1 - duty)*5n - 50p} 5n)
 rclk clk_s clk 50
 xclock clk p1 p1b p1eb p2 p2b pr pl plb pe vdd 0 hf_clock_gen
 cpe pe 0 20f
@@ -35,9 +35,10 @@ xload_tail vdd plb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 m={31 - used} ad=2
 xload_reset 0 plb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={4*(31 - used)} ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * the slice sits on a T/H with 1.62 pF on each output for the other 27 preamps' inputs, as in
-* comparator_offset, or on a second T/H loaded by those 27 preamps; the first T/H's
-* common-mode loop sets vcmb for both
+* comparator_offset, or on a second T/H loaded by those 27 preamps; each T/H has its own
+* common-mode loop, as in the converter
 xloop vcmb t16 th1p th1n pr vbn vbp vdd 0 hf_cm_loop
+xloop2 vcmb2 t16 th2p th2n pr_2 vbn vbp vdd 0 hf_cm_loop
 
 * the second T/H switches on a clock generator of its own, so each clock generator drives one
 * T/H as in the converter; its PR drives the load preamps
@@ -72,7 +73,7 @@ bin2p in2p_s 0 v = {vcmi} + (v(t1) - v(t31) + v(x1))/(2*{th_gain})
 bin2n in2n_s 0 v = {vcmi} - (v(t1) - v(t31) + v(x1))/(2*{th_gain})
 rin2p in2p_s in2p 50
 rin2n in2n_s in2n 50
-xth2 in2p in2n th2p th2n p1_2 p1b_2 p1eb_2 p2_2 p2b_2 vcmb vbn vdd 0 hf_track_hold
+xth2 in2p in2n th2p th2n p1_2 p1b_2 p1eb_2 p2_2 p2b_2 vcmb2 vbn vdd 0 hf_track_hold
 xload_pre5 th2n th2p t5 t27 load5p load5n pr_2 vbp vbpc vdd 0 hf_preamp
 xload_pre6 th2n th2p t6 t26 load6p load6n pr_2 vbp vbpc vdd 0 hf_preamp
 xload_pre7 th2n th2p t7 t25 load7p load7n pr_2 vbp vbpc vdd 0 hf_preamp
@@ -116,21 +117,46 @@ bm1 m1 0 i = v(update)*1.3863e9*v(m1)
 * sampled node have no firm dc state; without it the first time step failed at ss
 .option rshunt=1e12
 
+
+* settled start: the hold frame starts in track, with the loop's capacitor and sampled node near
+* their running levels; each vcmb start is corrected below from a first cycle at this corner and sample
+.param vcmb_start1 = 1.02
+.param vcmb_start2 = 1.02
+.ic v(xclock.h)=0 v(xclock2.h)=0 v(vcmb)={vcmb_start1} v(vcmb2)={vcmb_start2}
+.ic v(xloop.sense)={(vrefp + vrefn)/2} v(xloop2.sense)={(vrefp + vrefn)/2}
+
 .csparam vhalf = {vdd/2}
-.csparam last = {start + steps + 1}
+.csparam start = {start}
+.csparam steps = {steps}
+.csparam ttrack = {duty*5n - 0.1n}
 .csparam tstop = {(start + steps)*5n + 2.1n}
-.save v(x1) v(q1) v(plb) v(th1p) v(th1n) v(th2p) v(th2n) v(t1) v(t31)
+.save v(x1) v(q1) v(plb) v(th1p) v(th1n) v(th2p) v(th2n) v(t1) v(t31) v(t16) v(vcmb) v(vcmb2)
 
 .control
-op
+
+* first cycle from the track state: each held common mode's drop from its vcmb at this corner
+* sets the vcmb that puts it on T16, and every run below starts from there
+tran 10p 5n 0 50p
+let cm1 = (v(th1p) + v(th1n))/2 - v(t16)
+let cm2 = (v(th2p) + v(th2n))/2 - v(t16)
+meas tran vtrack1 find v(vcmb) at=$&ttrack
+meas tran vtrack2 find v(vcmb2) at=$&ttrack
+foreach k 1 2
+  meas tran held avg cm$k from=4.4n to=4.9n
+  let vstart = vtrack$k - held
+  alterparam vcmb_start$k = $&vstart
+end
 
 * the same sample searched on each T/H; the offset is the selected T/H's output at the last
 * latch clock edge, less T1 - T31
+let held_cm_drift_mv = 0
+let held_cm_level_mv = 0
 foreach choice 0 1
   alterparam loaded = $choice
   reset
   tran 10p $&tstop 0 50p
-  meas tran tplb when v(plb)=$&vhalf fall=$&last
+  let tedge = (start + steps)*5n
+  meas tran tplb when v(plb)=$&vhalf fall=1 td=$&tedge
   if $choice = 1
     let din = v(th2n) - v(th2p) - v(t1) + v(t31)
   else
@@ -138,6 +164,27 @@ foreach choice 0 1
   end
   meas tran dedge find din at=tplb
   set edge_$choice = $&dedge
+
+  * held common mode just before each latch clock edge of the search
+  if $choice = 1
+    let held_cm = (v(th2p) + v(th2n))/2 - v(t16)
+  else
+    let held_cm = (v(th1p) + v(th1n))/2 - v(t16)
+  end
+  let levels = vector(steps + 1)
+  let cycle = 0
+  while cycle <= steps
+    let tedge = (start + cycle)*5n
+    meas tran tplb when v(plb)=$&vhalf fall=1 td=$&tedge
+    let tfrom = tplb - 0.4n
+    let tto = tplb - 0.05n
+    meas tran level avg held_cm from=$&tfrom to=$&tto
+    let levels[cycle] = level
+    let cycle = cycle + 1
+  end
+  let drift = abs(levels[steps] + levels[steps - 1] - levels[0] - levels[1])/2*1e3
+  let held_cm_drift_mv = max(held_cm_drift_mv, drift)
+  let held_cm_level_mv = max(held_cm_level_mv, vecmax(abs(levels))*1e3)
 end
 let offset_mv = $edge_0*1e3
 let loaded_mv = $edge_1*1e3
@@ -145,5 +192,7 @@ let th_load_gap_mv = abs(loaded_mv - offset_mv)
 echo "offset_mv = $&offset_mv"
 echo "loaded_mv = $&loaded_mv"
 echo "th_load_gap_mv = $&th_load_gap_mv"
+echo "held_cm_drift_mv = $&held_cm_drift_mv"
+echo "held_cm_level_mv = $&held_cm_level_mv"
 .endc
 .end

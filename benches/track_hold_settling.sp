@@ -31,7 +31,7 @@ rsn sn vinn 50
 
 * clock, sampled on the falling edge, high for duty of the period
 .param duty=0.5
-vclk clkin 0 pulse(0 {vdd} 0 50p 50p {duty*5n - 50p} 5n)
+vclk clkin 0 pulse({vdd} 0 {duty*5n} 50p 50p {(1 - duty)*5n - 50p} 5n)
 rclk clkin clk 50
 xclk clk p1 p1b p1eb p2 p2b pr pl plb pe vdd 0 hf_clock_gen
 cpe pe 0 20f  $ encoder clock input, estimate
@@ -108,13 +108,29 @@ xlat29 pa29 pb29 pl plb la29 lb29 vdd 0 hf_latch
 xlat30 pa30 pb30 pl plb la30 lb30 vdd 0 hf_latch
 xlat31 pa31 pb31 pl plb la31 lb31 vdd 0 hf_latch
 
+* settled start: the hold frame starts in track, with the loop's capacitor and sampled node near
+* their running levels; vcmb_start is corrected below from a first cycle at this corner
+.param vcmb_start = 1.02
+.ic v(xclk.h)=0 v(vcmb)={vcmb_start} v(xcm.sense)={(vrefp + vrefn)/2}
+
 .save v(outp) v(outn) v(sp) v(sn) v(clk) v(p1eb) v(p2) v(pr) v(vcmb) v(t16) v(xth.holdp) v(xth.holdn) i(vth_sup)
-.csparam tstop=100.500n
+.csparam tstop=85.500n
+.csparam ttrack={duty*5n - 0.1n}
 .csparam vhalf={vdd/2}
 .csparam vlo={0.1*vdd}
 .csparam lsb=31.25m
 
 .control
+
+* first cycle from the track state: the held common mode's drop from vcmb at this corner sets
+* the vcmb that puts it on T16, and the run starts again from there
+tran 5p 5n 0 20p
+let held_cm = (v(outp) + v(outn))/2 - v(t16)
+meas tran vtrack find v(vcmb) at=$&ttrack
+meas tran held avg held_cm from=4.4n to=4.9n
+let vstart = vtrack - held
+alterparam vcmb_start = $&vstart
+reset
 tran 5p $&tstop 0 20p
 let vdiff = v(outn) - v(outp)
 let vin = v(sp) - v(sn)
@@ -129,7 +145,8 @@ let sign_ok = 1
 let hold_reset_mv = 0
 let hold_reset_diff_mv = 0
 let held_cm_mv = 0
-let first = 17
+* four steps from the 13th sampling edge, once the loop has settled
+let first = 13
 let gains = vector(4)
 let finals = vector(4)
 let k = 0
@@ -195,7 +212,17 @@ repeat 4
   end
   let k = k + 1
 end
-meas tran ith avg i(vth_sup) from=80n to=100n
+meas tran ith avg i(vth_sup) from=60n to=80n
+
+* held common mode drift between the first step and the same step four cycles later
+let edge = first + 4
+meas tran tsamp when v(clk)=$&vhalf fall=$&edge
+let tfin = tsamp + 2.5e-9
+meas tran cm_late find vcm_out at=$&tfin
+meas tran tsamp when v(clk)=$&vhalf fall=$&first
+let tfin = tsamp + 2.5e-9
+meas tran cm_early find vcm_out at=$&tfin
+let held_cm_drift_mv = abs(cm_late - cm_early)*1e3
 let follower_ma = -ith*1e3/2
 * settling counts from the sampling instant, the early switch opening;
 * the clock generator's latency from the CLK pin is printed apart
@@ -208,6 +235,7 @@ echo "hold_reset_mv = $&hold_reset_mv"
 echo "hold_reset_diff_mv = $&hold_reset_diff_mv"
 let held_cm_mv = abs(held_cm_mv)
 echo "held_cm_mv = $&held_cm_mv"
+echo "held_cm_drift_mv = $&held_cm_drift_mv"
 echo "follower_ma = $&follower_ma"
 .endc
 .end

@@ -13,7 +13,7 @@ rsp sp vinp 50
 rsn sn vinn 50
 
 * clock, sampled on the falling edge
-vclk clkin 0 pulse(0 {vdd} 0 50p 50p 2.45n 5n)
+vclk clkin 0 pulse({vdd} 0 2.5n 50p 50p 2.45n 5n)
 rclk clkin clk 50
 xclk clk p1 p1b p1eb p2 p2b pr pl plb pe vdd 0 hf_clock_gen
 cpe pe 0 20f  $ encoder clock input, estimate
@@ -123,23 +123,50 @@ cpb31 pb31 0 70f
 cpl pl 0 1.2p
 cplb plb 0 1.2p
 
-.save v(outp) v(outn) v(clk)
-.csparam tstop=660.100n
+* settled start: the hold frame starts in track, with the loop's capacitor and sampled node near
+* their running levels; vcmb_start is corrected below from a first cycle at this corner
+.param vcmb_start = 1.02
+.ic v(xclk.h)=0 v(vcmb)={vcmb_start} v(xcm.sense)={(vrefp + vrefn)/2}
+
+.save v(outp) v(outn) v(clk) v(vcmb) v(t16)
+.csparam tstop=690.100n
 .csparam vhalf={vdd/2}
 
 .control
+
+* first cycle from the track state: the held common mode's drop from vcmb at this corner sets
+* the vcmb that puts it on T16, and the run starts again from there
+tran 10p 5n 0 100p
+let held_cm = (v(outp) + v(outn))/2 - v(t16)
+meas tran vtrack find v(vcmb) at=2.4n
+meas tran held avg held_cm from=4.4n to=4.9n
+let vstart = vtrack - held
+alterparam vcmb_start = $&vstart
+reset
 tran 10p $&tstop 0 100p
+
+* record from the eleventh sampling edge, the loop settled
 let vdiff = v(outn) - v(outp)
+let held_cm = (v(outp) + v(outn))/2 - v(t16)
 let samples = vector(128)
+let levels = vector(128)
 let k = 0
 repeat 128
-  let edge = 5 + k
+  let edge = 11 + k
   meas tran tsamp when v(clk)=$&vhalf fall=$&edge
   let tread = tsamp + 2.5e-9
   meas tran held find vdiff at=$&tread
+  meas tran level find held_cm at=$&tread
   let samples[k] = held
+  let levels[k] = level
   let k = k + 1
 end
+
+* the first and last 16 samples span about eight periods of the tone each
+let held_cm_drift_mv = abs(mean(levels[112, 127]) - mean(levels[0, 15]))*1e3
+let held_cm_level_mv = vecmax(abs(levels))*1e3
+echo "held_cm_drift_mv = $&held_cm_drift_mv"
+echo "held_cm_level_mv = $&held_cm_level_mv"
 let held_peak_v = vecmax(abs(samples))
 echo "held_peak_v = $&held_peak_v"
 let index = vector(128)
