@@ -1,15 +1,31 @@
 clock generator timing at 200 MHz, phases loaded by the converter's blocks
 .include $ROOT/circuits/hf_comparator.spice
 
-.param duty=0.5
-
 vsup vdd 0 {vdd}
 vsup_load vdd_load 0 {vdd}
 vrp vrefp 0 {vrefp}
 vrn vrefn 0 {vrefn}
 
-* clock from 50 ohm, high for duty of the period
-vclk clkin 0 pulse(0 {vdd} 0 50p 50p {duty*5n - 50p} 5n)
+* clock from 50 ohm, six cycles high for 45 %, then 50 %, then 55 % of the period
+vclk clkin 0 pwl(
++ 0n 0 0.05n {vdd} 2.25n {vdd} 2.3n 0
++ 5n 0 5.05n {vdd} 7.25n {vdd} 7.3n 0
++ 10n 0 10.05n {vdd} 12.25n {vdd} 12.3n 0
++ 15n 0 15.05n {vdd} 17.25n {vdd} 17.3n 0
++ 20n 0 20.05n {vdd} 22.25n {vdd} 22.3n 0
++ 25n 0 25.05n {vdd} 27.25n {vdd} 27.3n 0
++ 30n 0 30.05n {vdd} 32.5n {vdd} 32.55n 0
++ 35n 0 35.05n {vdd} 37.5n {vdd} 37.55n 0
++ 40n 0 40.05n {vdd} 42.5n {vdd} 42.55n 0
++ 45n 0 45.05n {vdd} 47.5n {vdd} 47.55n 0
++ 50n 0 50.05n {vdd} 52.5n {vdd} 52.55n 0
++ 55n 0 55.05n {vdd} 57.5n {vdd} 57.55n 0
++ 60n 0 60.05n {vdd} 62.75n {vdd} 62.8n 0
++ 65n 0 65.05n {vdd} 67.75n {vdd} 67.8n 0
++ 70n 0 70.05n {vdd} 72.75n {vdd} 72.8n 0
++ 75n 0 75.05n {vdd} 77.75n {vdd} 77.8n 0
++ 80n 0 80.05n {vdd} 82.75n {vdd} 82.8n 0
++ 85n 0 85.05n {vdd} 87.75n {vdd} 87.8n 0)
 rclk clkin clk 50
 xclk clk p1 p1b p1eb p2 p2b pr pl plb pe vdd 0 hf_clock_gen
 cpe pe 0 20f  $ wire estimate, encoder clock input
@@ -62,79 +78,84 @@ xcmp31 outn outp t31 t1 pr pl plb q31 qb31 vbp vbpc vdd_load 0 hf_comparator
 .csparam vhi={0.9*vdd}
 .save v(xclk.pld) v(clk) v(p1) v(p1b) v(p1eb) v(p2) v(p2b) v(pr) v(pl) v(plb) v(pe) i(vsup)
 .control
-* the last edge measured is the next cycle's p1eb rise, at 23.2 ns at ss and 55 % duty
-tran 5p 25n 0 10p
+* the last edge measured is the p1eb rise after the final clk fall, at 88.2 ns at ss
+tran 5p 90n 0 10p
 
-* fourth cycle, sampling near 17.5 ns
-let cycle = 4
-meas tran tsample when v(clk)=$&vhalf fall=$&cycle
-let tnext = tsample + 4.5e-9
-meas tran tp1e when v(p1eb)=$&vhalf rise=1 from=$&tsample
-meas tran tp1e4 when v(p1eb)=$&vhalf rise=1 from=$&tnext
-meas tran tp1 when v(p1)=$&vhalf fall=1 from=$&tsample
-meas tran tp2 when v(p2)=$&vhalf rise=1 from=$&tsample
-meas tran tpr when v(pr)=$&vhalf fall=1 from=$&tsample
-meas tran tplbf when v(plb)=$&vhalf fall=1 from=$&tsample
-meas tran tplbr when v(plb)=$&vhalf rise=1 from=$&tplbf
-meas tran tplr when v(pl)=$&vhalf rise=1 from=$&tsample
-meas tran tp2f when v(p2)=$&vhalf fall=1 from=$&tplbf
-meas tran tp1r when v(p1)=$&vhalf rise=1 from=$&tplbf
-meas tran tp1ef when v(p1eb)=$&vhalf fall=1 from=$&tplbf
-meas tran tpe when v(pe)=$&vhalf rise=1 from=$&tnext
-let gap_p1e_p1_ps = (tp1 - tp1e)*1e12
-let gap_p1_p2_ps = (tp2 - tp1)*1e12
-let plb_to_p2_ns = (tp2f - tplbf)*1e9
-let track_ns = (tp1e4 - tp1r)*1e9
-let pr_release_ns = (tpr - tsample)*1e9
-let pr_to_plb_ns = (tplbf - tpr)*1e9
-let plb_from_clk_ns = (tplbf - tsample)*1e9
-let plb_lead_ps = (tplr - tplbf)*1e12
-let plb_to_capture_ns = (tpe - tplbf)*1e9
-let reset_after_p2_ps = (tplbr - tp2f)*1e12
-let p1e_delay_ps = (tp1e - tsample)*1e12
-let p2_before_p1_ps = (tp1r - tp2f)*1e12
-let p2_before_p1e_ps = (tp1ef - tp2f)*1e12
-echo "gap_p1e_p1_ps = $&gap_p1e_p1_ps"
-echo "gap_p1_p2_ps = $&gap_p1_p2_ps"
-echo "plb_to_p2_ns = $&plb_to_p2_ns"
-echo "track_ns = $&track_ns"
-echo "pr_release_ns = $&pr_release_ns"
-echo "pr_to_plb_ns = $&pr_to_plb_ns"
-echo "plb_from_clk_ns = $&plb_from_clk_ns"
-echo "plb_lead_ps = $&plb_lead_ps"
-echo "plb_to_capture_ns = $&plb_to_capture_ns"
-echo "reset_after_p2_ps = $&reset_after_p2_ps"
-echo "p1e_delay_ps = $&p1e_delay_ps"
+* fifth cycle of each duty, after four of its own, sampling near 22.3, 52.5 and 82.8 ns
+let segment = 0
+foreach duty 45 50 55
+  let cycle = 6*segment + 5
+  meas tran tsample when v(clk)=$&vhalf fall=$&cycle
+  let tnext = tsample + 4.5e-9
+  meas tran tp1e when v(p1eb)=$&vhalf rise=1 from=$&tsample
+  meas tran tp1e4 when v(p1eb)=$&vhalf rise=1 from=$&tnext
+  meas tran tp1 when v(p1)=$&vhalf fall=1 from=$&tsample
+  meas tran tp2 when v(p2)=$&vhalf rise=1 from=$&tsample
+  meas tran tpr when v(pr)=$&vhalf fall=1 from=$&tsample
+  meas tran tplbf when v(plb)=$&vhalf fall=1 from=$&tsample
+  meas tran tplbr when v(plb)=$&vhalf rise=1 from=$&tplbf
+  meas tran tplr when v(pl)=$&vhalf rise=1 from=$&tsample
+  meas tran tp2f when v(p2)=$&vhalf fall=1 from=$&tplbf
+  meas tran tp1r when v(p1)=$&vhalf rise=1 from=$&tplbf
+  meas tran tp1ef when v(p1eb)=$&vhalf fall=1 from=$&tplbf
+  meas tran tpe when v(pe)=$&vhalf rise=1 from=$&tnext
+  let gap_p1e_p1_ps = (tp1 - tp1e)*1e12
+  let gap_p1_p2_ps = (tp2 - tp1)*1e12
+  let plb_to_p2_ns = (tp2f - tplbf)*1e9
+  let track_ns = (tp1e4 - tp1r)*1e9
+  let pr_release_ns = (tpr - tsample)*1e9
+  let pr_to_plb_ns = (tplbf - tpr)*1e9
+  let plb_from_clk_ns = (tplbf - tsample)*1e9
+  let plb_lead_ps = (tplr - tplbf)*1e12
+  let plb_to_capture_ns = (tpe - tplbf)*1e9
+  let reset_after_p2_ps = (tplbr - tp2f)*1e12
+  let p1e_delay_ps = (tp1e - tsample)*1e12
+  let p2_before_p1_ps = (tp1r - tp2f)*1e12
+  let p2_before_p1e_ps = (tp1ef - tp2f)*1e12
+  echo "gap_p1e_p1_ps_$duty = $&gap_p1e_p1_ps"
+  echo "gap_p1_p2_ps_$duty = $&gap_p1_p2_ps"
+  echo "plb_to_p2_ns_$duty = $&plb_to_p2_ns"
+  echo "track_ns_$duty = $&track_ns"
+  echo "pr_release_ns_$duty = $&pr_release_ns"
+  echo "pr_to_plb_ns_$duty = $&pr_to_plb_ns"
+  echo "plb_from_clk_ns_$duty = $&plb_from_clk_ns"
+  echo "plb_lead_ps_$duty = $&plb_lead_ps"
+  echo "plb_to_capture_ns_$duty = $&plb_to_capture_ns"
+  echo "reset_after_p2_ps_$duty = $&reset_after_p2_ps"
+  echo "p1e_delay_ps_$duty = $&p1e_delay_ps"
 
-* the latch fires on the later of the rising clk edge and the end of this delay
-meas tran tpld when v(xclk.pld)=$&vhalf rise=1 from=$&tsample
-let latch_delay_ns = (tpld - tsample)*1e9
-echo "latch_delay_ns = $&latch_delay_ns"
-echo "p2_before_p1_ps = $&p2_before_p1_ps"
-echo "p2_before_p1e_ps = $&p2_before_p1e_ps"
+  * the latch fires on the later of the rising clk edge and the end of this delay
+  meas tran tpld when v(xclk.pld)=$&vhalf rise=1 from=$&tsample
+  let latch_delay_ns = (tpld - tsample)*1e9
+  echo "latch_delay_ns_$duty = $&latch_delay_ns"
+  echo "p2_before_p1_ps_$duty = $&p2_before_p1_ps"
+  echo "p2_before_p1e_ps_$duty = $&p2_before_p1e_ps"
 
-* worst 10-90 edge over the phases in the same cycle
-let edge_max = 0
-foreach node p1 p1b p1eb p2 p2b pr pl plb
-  meas tran tr1 when v($node)=$&vlo rise=1 from=$&tsample
-  meas tran tr2 when v($node)=$&vhi rise=1 from=$&tr1
-  meas tran tf1 when v($node)=$&vhi fall=1 from=$&tsample
-  meas tran tf2 when v($node)=$&vlo fall=1 from=$&tf1
-  let rise = tr2 - tr1
-  let fall = tf2 - tf1
-  echo "edge $node $&rise $&fall"
-  if rise > edge_max
-    let edge_max = rise
+  * worst 10-90 edge over the phases in the same cycle
+  let edge_max = 0
+  foreach node p1 p1b p1eb p2 p2b pr pl plb
+    meas tran tr1 when v($node)=$&vlo rise=1 from=$&tsample
+    meas tran tr2 when v($node)=$&vhi rise=1 from=$&tr1
+    meas tran tf1 when v($node)=$&vhi fall=1 from=$&tsample
+    meas tran tf2 when v($node)=$&vlo fall=1 from=$&tf1
+    let rise = tr2 - tr1
+    let fall = tf2 - tf1
+    echo "edge $duty $node $&rise $&fall"
+    if rise > edge_max
+      let edge_max = rise
+    end
+    if fall > edge_max
+      let edge_max = fall
+    end
   end
-  if fall > edge_max
-    let edge_max = fall
-  end
+  let edge_max_ps = edge_max*1e12
+  echo "edge_max_ps_$duty = $&edge_max_ps"
+  let tavg = tsample + 5e-9
+  meas tran iavg avg i(vsup) from=$&tsample to=$&tavg
+  let ivdd_ma = -iavg*1e3
+  echo "ivdd_ma_$duty = $&ivdd_ma"
+
+  let segment = segment + 1
 end
-let edge_max_ps = edge_max*1e12
-echo "edge_max_ps = $&edge_max_ps"
-let tavg = tsample + 5e-9
-meas tran iavg avg i(vsup) from=$&tsample to=$&tavg
-let ivdd_ma = -iavg*1e3
-echo "ivdd_ma = $&ivdd_ma"
 .endc
 .end

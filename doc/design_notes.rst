@@ -494,8 +494,8 @@ threshold at every corner and duty, and the clocked gain at ss fell from
 Block bench run time
 --------------------
 
-The clock timing bench ends at 25 ns in place of 30 ns, with every figure
-unchanged at tt and at ss at 45, 50 and 55 % duty, which saves 17 % of its
+The per-duty clock timing bench was cut from 30 to 25 ns, with every figure
+unchanged at tt and at ss at 45, 50 and 55 % duty, which saved 17 % of its
 CPU. Looser settings were tried on the other block benches and not kept. On
 ``clock_timing`` a 20 ps step limit moved PLB to P2 by 4.3 ps, and 40 ps
 broke the edge figure. On ``track_hold_sfdr`` the 100 ps limit barely binds,
@@ -505,3 +505,190 @@ a quarter but moved the SFDR at tt by 1.8 dB. On ``track_hold_settling`` a
 tail to 36 uA brought the start-up at ss from 370 to 270 ns, which would
 shorten every converter bench's wait, but took the loop's current at ff to
 72 uA against its 50 uA row, so it was not kept.
+
+Clock duties in one run
+-----------------------
+
+The clock timing bench covers the three CLK high times in one transient a
+corner, in place of one run for each duty. CLK is a piecewise-linear source
+with 50 ps edges behind the same 50 ohm, high for 45 % of the 5 ns period for
+six cycles, then 50 % for six, then 55 % for six. The figures of each duty are
+read in its fifth cycle, after four of its own, so that the hold loop and the
+RC delays have reached that duty's steady cycle, and the sixth cycle gives the
+next sampling edge for the track time. The last measured edge is the P1E rise
+at 88.2 ns at ss, and the transient ends at 90 ns. Every figure is printed with
+the duty in percent appended (``track_ns_45``), and each clock row keeps its
+name for 50 % and has ``_duty45`` and ``_duty55`` copies with the same limits
+and corners.
+
+The table compares the per-duty bench (fourth cycle, ``--at duty=``) with the
+combined one, both with ``signoff sim`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 10 10 10 10 10 10
+
+   * - Figure
+     - Duty, %
+     - tt, per duty
+     - tt, one run
+     - ss, per duty
+     - ss, one run
+     - ff, per duty
+     - ff, one run
+   * - P1E to P1 gap, ps
+     - 45
+     - 62.73
+     - 62.97
+     - 73.75
+     - 73.69
+     - 57.12
+     - 57.47
+   * - P1E to P1 gap, ps
+     - 50
+     - 62.71
+     - 63.61
+     - 73.74
+     - 73.52
+     - 57.11
+     - 58.30
+   * - P1E to P1 gap, ps
+     - 55
+     - 62.70
+     - 63.59
+     - 73.75
+     - 73.51
+     - 57.11
+     - 58.24
+   * - P1 to P2 gap, ps
+     - 45
+     - 49.38
+     - 49.36
+     - 65.95
+     - 65.95
+     - 38.38
+     - 38.35
+   * - P1 to P2 gap, ps
+     - 50
+     - 49.38
+     - 49.32
+     - 65.95
+     - 65.95
+     - 38.38
+     - 38.34
+   * - P1 to P2 gap, ps
+     - 55
+     - 49.38
+     - 49.32
+     - 65.94
+     - 65.94
+     - 38.38
+     - 38.34
+   * - PLB fall to P2 fall, ns
+     - 45
+     - 0.8292
+     - 0.8292
+     - 1.0375
+     - 1.0375
+     - 0.7088
+     - 0.7088
+   * - PLB fall to P2 fall, ns
+     - 50
+     - 0.8292
+     - 0.8292
+     - 1.0380
+     - 1.0380
+     - 0.7088
+     - 0.7088
+   * - PLB fall to P2 fall, ns
+     - 55
+     - 0.8292
+     - 0.8292
+     - 1.0380
+     - 1.0380
+     - 0.7088
+     - 0.7088
+   * - Track phase, ns
+     - 45
+     - 1.3149
+     - 1.3147
+     - 1.0490
+     - 1.0490
+     - 1.4580
+     - 1.4577
+   * - Track phase, ns
+     - 50
+     - 1.5649
+     - 1.5643
+     - 1.0658
+     - 1.0660
+     - 1.7081
+     - 1.7072
+   * - Track phase, ns
+     - 55
+     - 1.8149
+     - 1.8143
+     - 1.0632
+     - 1.0633
+     - 1.9581
+     - 1.9573
+   * - PR release to PLB fall, ns
+     - 45
+     - 1.6789
+     - 1.6789
+     - 1.2447
+     - 1.2448
+     - 1.9327
+     - 1.9327
+   * - PR release to PLB fall, ns
+     - 50
+     - 1.4290
+     - 1.4290
+     - 1.2273
+     - 1.2276
+     - 1.6827
+     - 1.6827
+   * - PR release to PLB fall, ns
+     - 55
+     - 1.1791
+     - 1.1791
+     - 1.2300
+     - 1.2303
+     - 1.4327
+     - 1.4327
+   * - Worst phase edge, ps
+     - 45
+     - 51.49
+     - 51.25
+     - 55.58
+     - 55.58
+     - 53.26
+     - 52.97
+   * - Worst phase edge, ps
+     - 50
+     - 51.50
+     - 50.72
+     - 55.06
+     - 55.05
+     - 53.29
+     - 52.40
+   * - Worst phase edge, ps
+     - 55
+     - 51.52
+     - 50.74
+     - 54.94
+     - 54.94
+     - 53.34
+     - 52.47
+
+Over the fifteen timing figures that the bench prints, the largest
+difference is 1.25 ps (``p2_before_p1e_ps`` at ff and 50 %), every figure
+timed in ns moved by less than 1 ps, and the supply current moved by at most
+5 uA of 3.1 mA. The differences are largest in the figures that start from
+the P1E edge, in the 50 and 55 % cycles, which come 30 and 60 ns later than a
+per-duty run's measured cycle. One combined run took 121.8 s of CPU at tt,
+119.7 s at ss and 118.8 s at ff, against 134.3 s, 137.2 s and 123.6 s for the
+three per-duty runs together (user and system time of ``signoff sim``, with
+one other simulation beside each run). ``make crossings`` runs the same bench,
+so each crossing corner now gives the clock figures at all three duties, for
+about 2 minutes of CPU in place of 45 s.

@@ -53,7 +53,8 @@ slice in the comparator benches.
        mid-scale.
      - P2 falls one delay line after PL, longer than the slowest decision.
      - ``comparator_decision`` with the input reversing when P2 falls (rows
-       decision_errors, p2_after_decision); ``clock_timing.plb_to_p2_ns``
+       decision_errors, p2_after_decision); ``clock_timing.plb_to_p2_ns_50``
+       and its 45 and 55 % copies
    * - 5
      - major
      - In track the far comparators' preamps are fully steered and do not
@@ -117,7 +118,9 @@ slice in the comparator benches.
      - PR is released by an RC delay from the sampling edge, once the T/H
        has settled (row th_preamp_release_margin).
      - row preamp_release (``preamp_gain.wrong_decisions``);
-       ``clock_timing.pr_to_plb_ns`` (row clock_preamp_release)
+       ``clock_timing.pr_to_plb_ns_50`` (row clock_preamp_release) and its
+       45 and 55 % copies (rows clock_preamp_release_duty45 and
+       clock_preamp_release_duty55)
    * - 14
      - major
      - When PR released, the StrongARM's reset pulled the preamp outputs'
@@ -151,8 +154,8 @@ slice in the comparator benches.
        loaded by 1.2 pF against 150 fF in the converter.
      - Every latch figure is timed from PLB at the latch, and every phase is
        loaded as in the converter.
-     - row decision_time; ``clock_timing.pr_to_plb_ns`` (row
-       clock_preamp_release)
+     - row decision_time; ``clock_timing.pr_to_plb_ns_50`` (row
+       clock_preamp_release) and its 45 and 55 % copies
    * - 18
      - major
      - At 45 % CLK high time the track phase was 0.94 ns at ss, and at 55 %

@@ -134,9 +134,10 @@ Comparators and ladder
        fired at the later of the rising CLK edge and a second delay from
        sampling; P2 falls only after the slowest decision
      - at every corner, at 45, 50 and 55 % duty
-     - ``clock_timing.plb_to_p2_ns`` against
-       ``comparator_decision.decision_ns``, ``clock_timing.track_ns``,
-       ``track_hold_settling.pr_margin_ns``
+     - ``clock_timing.plb_to_p2_ns_50`` against
+       ``comparator_decision.decision_ns``, ``clock_timing.track_ns_50``,
+       ``track_hold_settling.pr_margin_ns``, and the 45 and 55 % copies of
+       both clock figures
 
 Static linearity
 ----------------

@@ -127,7 +127,10 @@ limit. The
 typical SNDR run is the last to end: it starts about 15 minutes in, after the
 30 offset samples, the three decision runs, the T/H settling runs and the T/H
 spectrum runs that come before it in the locked row order. On a 2-core
-machine the CPU time alone would take over three hours.
+machine the CPU time alone would take over three hours. Since that run the
+clock timing bench reads the three CLK duties in one transient, three runs a
+check in place of nine, with about 9 % less CPU over the three corners
+(Design notes, "Clock duties in one run").
 
 ## Ports
 
