@@ -38,18 +38,16 @@ test:
 
 check: build test signoff
 
-# every configuration, whole and side by side; the slice's configuration ends within minutes,
-# so both take every core rather than leave a share idle; the last line of each run is its verdict
+# every configuration, whole, one after another with every core, so that each simulation has a
+# core of its own and its run time is its CPU time; the slice's configuration ends within minutes.
+# The last line of each run is its verdict.
 signoff: build
 	mkdir -p build
-	status=0; pids=""; \
+	status=0; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    signoff run -j $(JOBS) $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
-	done; \
-	for entry in $$pids; do \
-	    wait $${entry%%:*} || status=1; \
-	    echo "==== signoff run signoff/$${entry#*:}.toml"; cat build/signoff-$${entry#*:}.log; \
+	    signoff run -j $(JOBS) $$config > build/signoff-$$name.log 2>&1 || status=1; \
+	    echo "==== signoff run $$config"; cat build/signoff-$$name.log; \
 	done; \
 	exit $$status
 

@@ -7,9 +7,9 @@ comparator decision time at 8 mV, comparators 1, 16 and 31 on three drawn slices
 .param x0 = 0
 .param first = 16m
 .param search = 1
-* the search starts at cycle 10 of a settled start, when the held common mode has come within
+* the search starts at cycle 14 of a settled start, when the held common mode has come within
 * about 1 mV of its running level at every corner (held_cm_drift_mv, held_cm_level_mv)
-.param start = 10
+.param start = 14
 * eight halvings from 16 mV end on a 0.125 mV step, far below the 8 mV overdrive
 .param steps = 8
 .param cycles = 4

@@ -6,9 +6,9 @@ comparator 1 input offset on the drawn slice, one transient successive approxima
 .param x0 = 0
 .param first = 32m
 .param search = 1
-* the search starts at cycle 10 of a settled start, when the held common mode has come within
+* the search starts at cycle 12 of a settled start, when the held common mode has come within
 * about 1 mV of its running level at every corner (held_cm_drift_mv, held_cm_level_mv)
-.param start = 10
+.param start = 12
 * the first step is half of first, so eight steps run from 16 mV to 0.125 mV and reach 32 mV either way
 .param steps = 8
 

@@ -34,6 +34,7 @@ xadc inp inn refp refn clk rst_n d4 d3 d2 d1 d0 vdd 0 hf_adc
 .ic v(xadc.xclock.h)=0 v(xadc.vcmb)={vcmb_start} v(xadc.xloop.sense)={(vrefp + vrefn)/2}
 
 .csparam tsample={tsample}
+.csparam tstart={tstart}
 .csparam tfirst={tstart+5n}
 .csparam tlast={tstart+tramp+20n}
 .csparam vhalf={vdd/2}
@@ -48,19 +49,46 @@ xadc inp inn refp refn clk rst_n d4 d3 d2 d1 d0 vdd 0 hf_adc
 .control
 set xtrtol=7
 
-* VCMB's running track level falls about 2.3 mV/K with the followers' threshold (1.169 V at ss
-* and -40 C, 0.879 V at ff and 85 C, from the block benches' settled starts). The run cannot
-* take it from a first cycle as they do, because d_cosim does not start again after a reset.
-let vstart = 1.0136 - 2.324m*($temp - 27)
+* VCMB's running track level falls with temperature like the followers' threshold: 1.1385,
+* 1.0251 and 0.8970 V at ss, tt and ff from this deck, with a long wait. The run cannot take it
+* from a first cycle as the block benches do, because d_cosim does not start again after a reset.
+if $temp > 27
+  let vstart = 1.0251 - 2.209m*($temp - 27)
+else
+  let vstart = 1.0251 - 1.693m*($temp - 27)
+end
 alterparam vcmb_start = $&vstart
 reset
 tran 100p $&tlast
 
-* held common mode just before each latch clock edge of the record; the first and last eight
-* cycles see opposite ends of the ramp, where the T/H's common mode is the same
+* held common mode just before each latch clock edge: its change over the last four cycles before
+* the ramp, with the input still, shows that the loop has settled; over the ramp it moves with the
+* code, through the preamps' kick on the T/H outputs
 let held_cm = (v(xadc.outp) + v(xadc.outn))/2 - v(xadc.t16)
+let held_diff = v(xadc.outn) - v(xadc.outp)
+let before = vector(4)
+let k = 0
+while k < 4
+  let tedge = $&tstart - 21n + k*$&tsample
+  meas tran tplb when v(xadc.plb)=$&vhalf fall=1 td=$&tedge
+  let tfrom = tplb - 0.4n
+  let tto = tplb - 0.05n
+  meas tran level avg held_cm from=$&tfrom to=$&tto
+  let before[k] = level
+  let k = k + 1
+end
+let held_cm_drift_mv = abs(before[3] + before[2] - before[1] - before[0])/2*1e3
+let held_cm_level_mv = vecmax(abs(before))*1e3
+echo "held_cm_drift_mv = $&held_cm_drift_mv"
+echo "held_cm_level_mv = $&held_cm_level_mv"
+let tlate = $&tstart - 2.6n
+meas tran vcmb_track_v find v(xadc.vcmb) at=$&tlate
+echo "vcmb_track_v = $&vcmb_track_v"
+
+* held values and common mode over the ramp
 let count = floor(($&tlast - $&tfirst)/$&tsample)
 let levels = vector(count)
+let held = vector(count)
 let k = 0
 while k < count
   let tedge = $&tfirst + k*$&tsample - 1n
@@ -68,18 +96,13 @@ while k < count
   let tfrom = tplb - 0.4n
   let tto = tplb - 0.05n
   meas tran level avg held_cm from=$&tfrom to=$&tto
+  meas tran value avg held_diff from=$&tfrom to=$&tto
   let levels[k] = level
+  let held[k] = value
   let k = k + 1
 end
-let held_cm_drift_mv = abs(mean(levels[count - 8, count - 1]) - mean(levels[0, 7]))*1e3
-let held_cm_level_mv = vecmax(abs(levels))*1e3
-echo "held_cm_drift_mv = $&held_cm_drift_mv"
-echo "held_cm_level_mv = $&held_cm_level_mv"
-let tlate = $&tlast - 2.6n
-meas tran vcmb_track_v find v(xadc.vcmb) at=$&tlate
-echo "vcmb_track_v = $&vcmb_track_v"
-echo "samples_per_lsb = $&samples_per_lsb"
-linearize v(d4) v(d3) v(d2) v(d1) v(d0) v(xadc.pl) v(xadc.t1) v(xadc.t2) v(xadc.t3) v(xadc.t4) v(xadc.t5) v(xadc.t6) v(xadc.t7) v(xadc.t8) v(xadc.t9) v(xadc.t10) v(xadc.t11) v(xadc.t12) v(xadc.t13) v(xadc.t14) v(xadc.t15) v(xadc.t16) v(xadc.t17) v(xadc.t18) v(xadc.t19) v(xadc.t20) v(xadc.t21) v(xadc.t22) v(xadc.t23) v(xadc.t24) v(xadc.t25) v(xadc.t26) v(xadc.t27) v(xadc.t28) v(xadc.t29) v(xadc.t30) v(xadc.t31)
+let held_cm_ramp_mv = vecmax(abs(levels))*1e3
+echo "held_cm_ramp_mv = $&held_cm_ramp_mv"
 
 * ladder taps at each latch clock edge against their static values
 meas tran tpl when v(xadc.pl)=$&vhalf rise=2
@@ -111,6 +134,8 @@ while k < count
 end
 setplot new
 let code = tran2.codes
+let held_v = tran2.held
 wrdata codes.txt code
+wrdata held.txt held_v
 .endc
 .end

@@ -52,10 +52,14 @@ xadc inp inn refp refn clk rst_n d4 d3 d2 d1 d0 vdd 0 hf_adc
 .control
 set xtrtol=7
 
-* VCMB's running track level falls about 2.3 mV/K with the followers' threshold (1.169 V at ss
-* and -40 C, 0.879 V at ff and 85 C, from the block benches' settled starts). The run cannot
-* take it from a first cycle as they do, because d_cosim does not start again after a reset.
-let vstart = 1.0136 - 2.324m*($temp - 27)
+* VCMB's running track level falls with temperature like the followers' threshold: 1.1385,
+* 1.0251 and 0.8970 V at ss, tt and ff from converter_ramp, with a long wait. The run cannot take
+* it from a first cycle as the block benches do, because d_cosim does not start again after a reset.
+if $temp > 27
+  let vstart = 1.0251 - 2.209m*($temp - 27)
+else
+  let vstart = 1.0251 - 1.693m*($temp - 27)
+end
 alterparam vcmb_start = $&vstart
 reset
 tran 100p $&tlast

@@ -6,8 +6,8 @@ checks of the offset measurement at comparator 1
 .param x0 = 0
 .param first = 32m
 .param search = 1
-* the search as in comparator_offset, from cycle 10 of a settled start
-.param start = 10
+* the search as in comparator_offset, from cycle 12 of a settled start
+.param start = 12
 .param steps = 8
 .param plant = 0
 
@@ -83,6 +83,7 @@ bm1 m1 0 i = v(update)*1.3863e9*v(m1)
 
 .csparam vhalf = {vdd/2}
 .csparam start = {start}
+.csparam tbisect = {start*5n + 2.5n}
 .csparam steps = {steps}
 .csparam ttrack = {duty*5n - 0.1n}
 .csparam tstop = {(start + steps)*5n + 2.1n}
@@ -101,8 +102,8 @@ alterparam vcmb_start = $&vstart
 
 * search with and without 10 mV planted; the offset is the T/H's output at the last latch
 * clock edge, less T1 - T31
-let held_cm_drift_mv = 0
-let held_cm_level_mv = 0
+set drift_worst = 0
+set level_worst = 0
 foreach amount 0 0.01
   alterparam plant = $amount
   reset
@@ -130,11 +131,16 @@ foreach amount 0 0.01
     let cycle = cycle + 1
   end
   let drift = abs(levels[steps] + levels[steps - 1] - levels[0] - levels[1])/2*1e3
-  let held_cm_drift_mv = max(held_cm_drift_mv, drift)
-  let held_cm_level_mv = max(held_cm_level_mv, vecmax(abs(levels))*1e3)
+  let level = vecmax(abs(levels))*1e3
+  if drift > $drift_worst
+    set drift_worst = $&drift
+  end
+  if level > $level_worst
+    set level_worst = $&level
+  end
 end
 
-* bisection of x over +-20 mV, ten cycles a step, decision read in the tenth
+* bisection of x over +-20 mV, one run a step, each decision read at the cycle where the search starts
 alterparam plant = 0
 alterparam search = 0
 set lo = -0.02
@@ -144,8 +150,9 @@ foreach halving 1 2 3 4 5 6 7 8 9 10 11 12
   set mid = $&mid
   alterparam x0 = $mid
   reset
-  tran 10p 52.5n
-  meas tran qread find v(q1) at=52.4n
+  tran 10p $&tbisect
+  let tread = $&tbisect - 0.1n
+  meas tran qread find v(q1) at=tread
   if qread > vhalf
     set hi = $mid
   else
@@ -162,7 +169,7 @@ echo "search_mv = $&search_mv"
 echo "method_gap_mv = $&method_gap_mv"
 echo "offset_mv = $&offset_mv"
 echo "planted_error_mv = $&planted_error_mv"
-echo "held_cm_drift_mv = $&held_cm_drift_mv"
-echo "held_cm_level_mv = $&held_cm_level_mv"
+echo "held_cm_drift_mv = $drift_worst"
+echo "held_cm_level_mv = $level_worst"
 .endc
 .end

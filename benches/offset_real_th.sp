@@ -6,8 +6,8 @@ comparator 1 of the drawn slice, offset on a T/H loaded by real preamps against 
 .param x0 = 0
 .param first = 32m
 .param search = 1
-* the search as in comparator_offset, from cycle 10 of a settled start
-.param start = 10
+* the search as in comparator_offset, from cycle 12 of a settled start
+.param start = 12
 .param steps = 8
 .param loaded = 0
 
@@ -149,8 +149,8 @@ end
 
 * the same sample searched on each T/H; the offset is the selected T/H's output at the last
 * latch clock edge, less T1 - T31
-let held_cm_drift_mv = 0
-let held_cm_level_mv = 0
+set drift_worst = 0
+set level_worst = 0
 foreach choice 0 1
   alterparam loaded = $choice
   reset
@@ -183,8 +183,13 @@ foreach choice 0 1
     let cycle = cycle + 1
   end
   let drift = abs(levels[steps] + levels[steps - 1] - levels[0] - levels[1])/2*1e3
-  let held_cm_drift_mv = max(held_cm_drift_mv, drift)
-  let held_cm_level_mv = max(held_cm_level_mv, vecmax(abs(levels))*1e3)
+  let level = vecmax(abs(levels))*1e3
+  if drift > $drift_worst
+    set drift_worst = $&drift
+  end
+  if level > $level_worst
+    set level_worst = $&level
+  end
 end
 let offset_mv = $edge_0*1e3
 let loaded_mv = $edge_1*1e3
@@ -192,7 +197,7 @@ let th_load_gap_mv = abs(loaded_mv - offset_mv)
 echo "offset_mv = $&offset_mv"
 echo "loaded_mv = $&loaded_mv"
 echo "th_load_gap_mv = $&th_load_gap_mv"
-echo "held_cm_drift_mv = $&held_cm_drift_mv"
-echo "held_cm_level_mv = $&held_cm_level_mv"
+echo "held_cm_drift_mv = $drift_worst"
+echo "held_cm_level_mv = $level_worst"
 .endc
 .end
