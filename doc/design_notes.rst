@@ -505,3 +505,75 @@ a quarter but moved the SFDR at tt by 1.8 dB. On ``track_hold_settling`` a
 tail to 36 uA brought the start-up at ss from 370 to 270 ns, which would
 shorten every converter bench's wait, but took the loop's current at ff to
 72 uA against its 50 uA row, so it was not kept.
+
+Preamp bench start and duties
+-----------------------------
+
+``preamp_gain`` ran once for each CLK duty, from an operating point with VCMB
+at a rail, and read its clocked copies from cycle 18 on, while the loop was
+still settling. It now starts in track with VCMB and the loop's sampled node
+near their running levels, as the comparator benches do, and runs the three
+duties in one transient. CLK is high for 45 % of the period up to the
+latch edge of cycle 32, 50 % up to cycle 48 and 55 % after that. The first
+search starts at cycle 20 from a 16 mV step, and each later duty waits six
+cycles and searches again for ten cycles from a 4 mV step about the
+threshold found before it. The static gain, margin and time constant come
+from copies that see no clock, so they are printed once. The time constant
+is read in the 45 % part of the run, and in the separate runs it moved by
+1.6 % with the duty through the shared bias lines.
+
+Two things in the bench kept the held common mode moving. All six T/Hs of the
+bench sat on VCMB, whose loop drives one T/H in the converter, and the wells
+and gates of their early switches lifted VCMB by 0.4 V in every hold at tt
+and slowed the loop about threefold. The other five T/Hs now take a copy of
+VCMB, as they already took copies of the phases. From the settled start the
+held common mode still rises about 4 mV at tt over the first six cycles and
+comes back within 0.5 mV of its running level by cycle 20, which is why the
+first search starts there. Started at cycle 10, it moved 2.7 mV over the
+first search at tt (``held_cm_drift_mv_45``) against the 1 mV row.
+
+The table compares the separate runs of the former bench with the combined
+run (``preamp_gain`` with ``signoff sim``, schematic), comparator 1, at 45,
+50 and 55 % duty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Former, tt
+     - Combined, tt
+     - Former, ss
+     - Combined, ss
+   * - Clocked gain
+     - 2.82 / 2.65 / 2.42
+     - 2.90 / 2.72 / 2.48
+     - 2.10 / 2.08 / 2.08
+     - 2.14 / 2.12 / 2.12
+   * - Edge common mode shift, mV
+     - 20.5 / 27.0 / 35.6
+     - 20.1 / 26.3 / 34.7
+     - 25.9 / 26.3 / 26.3
+     - 25.4 / 25.8 / 25.8
+   * - End thresholds, held LSB
+     - 0.040 / 0.041 / 0.043
+     - 0.005 / 0.002 / 0.001
+     - 0.027 / 0.026 / 0.031
+     - 0.008 / 0.007 / 0.008
+
+At ff the combined run gives a clocked gain of 2.82, 2.80 and 2.73, an edge
+common mode shift of 13, 17 and 24 mV and end thresholds of 0.015, 0.001 and
+0.019 held LSB at 45, 50 and 55 % duty. The former bench was not run at ff.
+The held common mode moved by at most 0.6 mV over any search at tt, ss and
+ff and stayed within 6.4 mV of T16 (the loop's own offset at ss). The
+clocked gain rose by 2 to 3 % and the end thresholds fell from 0.026 to
+0.043 held LSB to below 0.01 at tt and ss. The settled start, the copy of
+VCMB and the combined run all changed at once, and their shares were not
+separated. With the first search at cycle 40 in place of 20 (ss, 197 s of
+CPU), the clocked gain and edge common mode moved by less than 0.1 % and the
+end thresholds by less than 0.0004 held LSB at every duty, so the figures no
+longer depend on the wait.
+
+One combined run took 129 s of CPU at tt and 142 s at ss, against 164 s and
+143 s for the three former runs, on a machine shared with other
+simulations. The later first search costs most of what the shorter later
+searches save.

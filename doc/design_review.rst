@@ -59,7 +59,7 @@ slice in the comparator benches.
      - In track the far comparators' preamps are fully steered and do not
        recover before PL, so the end thresholds move inward.
      - The preamp outputs are shorted by PR until after the T/H has settled.
-     - ``preamp_gain.pl_fraction_k1`` and ``pl_fraction_k31``; row
+     - ``preamp_gain.pl_fraction_k1_45`` to ``pl_fraction_k31_55``; row
        preamp_time_constant (not met, see ``signoff/pending``)
    * - 6
      - major
@@ -116,7 +116,8 @@ slice in the comparator benches.
        has not recovered at PL, so comparator 31 decides wrong at 8 mV.
      - PR is released by an RC delay from the sampling edge, once the T/H
        has settled (row th_preamp_release_margin).
-     - row preamp_release (``preamp_gain.wrong_decisions``);
+     - rows preamp_release, preamp_release_duty45 and
+       preamp_release_duty55 (``preamp_gain.wrong_decisions_50`` and so on);
        ``clock_timing.pr_to_plb_ns`` (row clock_preamp_release)
    * - 14
      - major
@@ -136,9 +137,10 @@ slice in the comparator benches.
      - major
      - The 2/0.15 output short left -24 mV across comparator 31 in track at
        ff, which moved the end thresholds outward by 4.3 mV.
-     - An 8/0.15 lvt short (0.043 held LSB at worst over the corners and
+     - An 8/0.15 lvt short (0.019 held LSB at worst over the corners and
        duties).
-     - row end_thresholds (``preamp_gain.threshold_error_lsb``)
+     - rows end_thresholds, end_thresholds_duty45 and end_thresholds_duty55
+       (``preamp_gain.threshold_error_lsb_50`` and so on)
    * - 16
      - major
      - The comparator benches started every hold from 0.45 V a side, where
@@ -207,7 +209,7 @@ slice in the comparator benches.
        about 1.3 ns at ss, which caps the preamp's gain near 2.5.
      - The latches fire at the later of the rising CLK edge and a delay from
        sampling, which holds the ss window near 1.5 ns at every duty.
-     - rows preamp_clocked_gain_k1 and preamp_clocked_gain_k31 at 55 %
+     - rows preamp_clocked_gain_k1_duty55 and preamp_clocked_gain_k31_duty55
    * - 26
      - major
      - Faults rerun their rows at every corner and sample after the main

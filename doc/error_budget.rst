@@ -109,8 +109,8 @@ Comparators and ladder
    * - Comparator offset
      - sqrt(2 sigma_pair^2 + sigma_load^2 + (sigma_latch/G)^2), with
        10.9 mV um for each pfet_01v8_lvt input device of 40 um^2 and G the
-       gain measured at the latch edge (``preamp_gain.clocked_gain_k1``):
-       4.4 mV at tt (G = 2.43 at 55 % duty) and 4.7 mV at ss (G = 2.12),
+       gain measured at the latch edge (``preamp_gain.clocked_gain_k1_55``):
+       4.4 mV at tt (G = 2.48 at 55 % duty) and 4.7 mV at ss (G = 2.12),
        against 4.4 mV at the planned G of 2.5. The 30-sample runs at tt give
        4.01 mV on the schematic slice and 4.68 mV on the extracted slice
        (5.98 mV on the slice before its latch was rewired, whose netlist

@@ -63,14 +63,14 @@ rows use 30 fixed-seed samples at tt.
 The project's own rows (preamp gain at the latch edge, clock timing at 45, 50
 and 55 % duty, and others) are in `signoff/hagstone_flash.toml`, and every row
 not met is listed with its figure in `signoff/pending`. The preamp's gain at
-the latch edge holds at every corner and duty (2.08 at ss at worst), its
-output common mode at the latch edge stays within 36 mV of its static level,
-and the end thresholds within 0.043 held LSB. The decision at ss came from
+the latch edge holds at every corner and duty (2.12 at ss at worst), its
+output common mode at the latch edge stays within 35 mV of its static level,
+and the end thresholds within 0.019 held LSB. The decision at ss came from
 1.22 to 1.00 ns once the latch's cross-coupled devices moved to each
 comparator's centre, where the StrongARM outputs carry 8 fF of wiring in place
 of 13 fF. The offset sigma meets its row on these seeds with little margin
 (4.68 mV, against a Pelgrom estimate of about 4.2 mV). The main misses are the
-preamp's output time constant (0.73 to 1.42 ns against 0.3 ns), the T/H gain
+preamp's output time constant (0.74 to 1.42 ns against 0.3 ns), the T/H gain
 at ff (0.825), the offset on a T/H loaded by real preamps against the bench's
 capacitor (1.41 and 0.10 mV on two samples against 0.3 mV) and the crossing corners in
 `doc/crossings.rst`, where the drawn slice makes wrong decisions at 8 mV at
@@ -127,7 +127,10 @@ limit. The
 typical SNDR run is the last to end: it starts about 15 minutes in, after the
 30 offset samples, the three decision runs, the T/H settling runs and the T/H
 spectrum runs that come before it in the locked row order. On a 2-core
-machine the CPU time alone would take over three hours.
+machine the CPU time alone would take over three hours. The preamp gain
+bench has since been changed to run its three duties in one transient of
+322 ns a corner in place of three runs of 112 ns, and no clean-clone run has
+been made with it.
 
 ## Ports
 
