@@ -4,7 +4,7 @@ whole converter on a slow ramp
 
 .param duty=0.5
 .param tsample=5n
-.param tstart=60n
+.param tstart=90n
 .param nramp=142
 .param tramp={nramp*tsample}
 .param vspan=1.1
@@ -20,7 +20,7 @@ rclk clkin clk 50
 vrst rstin 0 pwl(0 0 10n 0 10.1n {vdd})
 rrst rstin rst_n 50
 
-* ramp over 1.1 Vpp differential, 50 ohm a side, twelve cycles into a settled start
+* ramp over 1.1 Vpp differential, 50 ohm a side, 18 cycles into a settled start
 vinp inpsrc 0 pwl(0 {vcmi-vspan/4} {tstart} {vcmi-vspan/4} {tstart+tramp} {vcmi+vspan/4})
 vinn innsrc 0 pwl(0 {vcmi+vspan/4} {tstart} {vcmi+vspan/4} {tstart+tramp} {vcmi-vspan/4})
 rinp inpsrc inp 50
@@ -104,6 +104,9 @@ end
 let held_cm_ramp_mv = vecmax(abs(levels))*1e3
 echo "held_cm_ramp_mv = $&held_cm_ramp_mv"
 
+echo "samples_per_lsb = $&samples_per_lsb"
+linearize v(d4) v(d3) v(d2) v(d1) v(d0) v(xadc.pl) v(xadc.t1) v(xadc.t2) v(xadc.t3) v(xadc.t4) v(xadc.t5) v(xadc.t6) v(xadc.t7) v(xadc.t8) v(xadc.t9) v(xadc.t10) v(xadc.t11) v(xadc.t12) v(xadc.t13) v(xadc.t14) v(xadc.t15) v(xadc.t16) v(xadc.t17) v(xadc.t18) v(xadc.t19) v(xadc.t20) v(xadc.t21) v(xadc.t22) v(xadc.t23) v(xadc.t24) v(xadc.t25) v(xadc.t26) v(xadc.t27) v(xadc.t28) v(xadc.t29) v(xadc.t30) v(xadc.t31)
+
 * ladder taps at each latch clock edge against their static values
 meas tran tpl when v(xadc.pl)=$&vhalf rise=2
 let held_lsb = 2*(v(xadc.t17)[0] - v(xadc.t16)[0])
@@ -134,7 +137,7 @@ while k < count
 end
 setplot new
 let code = tran2.codes
-let held_v = tran2.held
+let held_v = tran1.held
 wrdata codes.txt code
 wrdata held.txt held_v
 .endc

@@ -6,8 +6,8 @@ comparator 1 of the drawn slice, offset on a T/H loaded by real preamps against 
 .param x0 = 0
 .param first = 32m
 .param search = 1
-* the search as in comparator_offset, from cycle 12 of a settled start
-.param start = 12
+* the search as in comparator_offset, from cycle 14 of a settled start
+.param start = 14
 .param steps = 8
 .param loaded = 0
 

@@ -5,10 +5,11 @@ vsup vdd 0 {vdd}
 vrp vrefp 0 {vrefp}
 vrn vrefn 0 {vrefn}
 
-* -0.5 dBFS differential tone, 61 cycles in 128 samples, 50 ohm a side
+* -0.5 dBFS differential tone, 61 cycles in 128 samples, 50 ohm a side, from 65 ns of a settled
+* start; the record starts at the next sampling edge
 vcm cm 0 {vcmi}
-vtp sp cm sin(0 0.236 95.3125meg 0 0 0)
-vtn sn cm sin(0 -0.236 95.3125meg 0 0 0)
+vtp sp cm sin(0 0.236 95.3125meg 65n 0 0)
+vtn sn cm sin(0 -0.236 95.3125meg 65n 0 0)
 rsp sp vinp 50
 rsn sn vinn 50
 
@@ -129,7 +130,7 @@ cplb plb 0 1.2p
 .ic v(xclk.h)=0 v(vcmb)={vcmb_start} v(xcm.sense)={(vrefp + vrefn)/2}
 
 .save v(outp) v(outn) v(clk) v(vcmb) v(t16)
-.csparam tstop=690.100n
+.csparam tstop=705.100n
 .csparam vhalf={vdd/2}
 
 .control
@@ -145,28 +146,35 @@ alterparam vcmb_start = $&vstart
 reset
 tran 10p $&tstop 0 100p
 
-* record from the eleventh sampling edge, the loop settled
+* held common mode over the four sampling edges before the tone, with the input still
 let vdiff = v(outn) - v(outp)
 let held_cm = (v(outp) + v(outn))/2 - v(t16)
+let before = vector(4)
+let k = 0
+repeat 4
+  let edge = 10 + k
+  meas tran tsamp when v(clk)=$&vhalf fall=$&edge
+  let tread = tsamp + 2.5e-9
+  meas tran level find held_cm at=$&tread
+  let before[k] = level
+  let k = k + 1
+end
+let held_cm_drift_mv = abs(before[3] + before[2] - before[1] - before[0])/2*1e3
+let held_cm_level_mv = vecmax(abs(before))*1e3
+echo "held_cm_drift_mv = $&held_cm_drift_mv"
+echo "held_cm_level_mv = $&held_cm_level_mv"
+
+* record from the 14th sampling edge, the first after the tone starts
 let samples = vector(128)
-let levels = vector(128)
 let k = 0
 repeat 128
-  let edge = 11 + k
+  let edge = 14 + k
   meas tran tsamp when v(clk)=$&vhalf fall=$&edge
   let tread = tsamp + 2.5e-9
   meas tran held find vdiff at=$&tread
-  meas tran level find held_cm at=$&tread
   let samples[k] = held
-  let levels[k] = level
   let k = k + 1
 end
-
-* the first and last 16 samples span about eight periods of the tone each
-let held_cm_drift_mv = abs(mean(levels[112, 127]) - mean(levels[0, 15]))*1e3
-let held_cm_level_mv = vecmax(abs(levels))*1e3
-echo "held_cm_drift_mv = $&held_cm_drift_mv"
-echo "held_cm_level_mv = $&held_cm_level_mv"
 let held_peak_v = vecmax(abs(samples))
 echo "held_peak_v = $&held_peak_v"
 let index = vector(128)

@@ -439,10 +439,11 @@ step decided early could be wrong, and the later, smaller steps could not
 undo it. On one extracted sample the comparator said "above" at -9.2 mV and
 "below" at -9.1 mV three cycles apart, and the search ended 3 mV from the
 settled threshold. The first step was also half of the ``first`` parameter,
-so the search reached only 16 mV either way. The search now starts at
+so the search reached only 16 mV either way. The search then moved to
 cycle 10 with 16 mV as its first step, and the offset of cycles 10 and 12
-agrees within 0.015 mV on 12 samples. ``offset_method``, ``offset_real_th``
-and ``preamp_gain`` start at cycle 10 as well. The offset sigma barely moved
+agreed within 0.015 mV on 12 samples. ``offset_method``, ``offset_real_th``
+and ``preamp_gain`` started at cycle 10 as well, until the settled start
+below replaced the wait. The offset sigma barely moved
 (5.98 mV extracted, 4.01 mV on the schematic slice, 30 samples each), but
 ``end_thresholds`` at tt and 55 % duty fell from 0.061 to 0.043 held LSB.
 
@@ -764,3 +765,73 @@ One combined run took 129 s of CPU at tt and 142 s at ss, against 164 s and
 143 s for the three former runs, on a machine shared with other
 simulations. The later first search costs most of what the shorter later
 searches save.
+
+Benches that start settled
+--------------------------
+
+Every bench with the common-mode loop began at an operating point in which
+the loop's sampled node has no dc path and the hold frame has no firm state,
+so VCMB started near a rail and slewed for 60 to 130 ns. A bench that
+searched or recorded before then measured the start-up. At ff, 1.89 V and
+-40 C the decision bench's held common mode was 807 mV in the first cycle and
+still 527 mV in cycle 20, both pairs of every preamp sat steered, the clocked
+gain was about 0.05 when the search began, and the searches found thresholds
+15 mV off, so the alternating 8 mV input fell on one side of them. The PR
+margin of 0.07 ns there was not the cause.
+
+These benches now start settled. CLK starts high, an initial condition puts
+the clock generator's hold loop in track, and VCMB and the loop's sampled node
+start near their running levels, the sampled node at T16. The early switches'
+gates move VCMB by about 110 mV between track and hold, so the initial
+condition is its track level, which runs from 0.88 V at ff to 1.17 V at ss.
+The block benches take it from a first 5 ns cycle. The held common mode's
+drop from VCMB in that cycle gives the VCMB that puts it on T16, and the run
+starts again from there after ``alterparam`` and ``reset``, which keep the
+mismatch sample. The converter decks cannot do this, because d_cosim does not
+start again once it has run (after a reset the encoder reported 0 of its 33
+inputs), so they take VCMB from the track levels of the three sign-off
+corners, linear in temperature between them, and apply it with a reset before
+the only run.
+
+From this start the first held common mode is within about 10 mV of its
+running level. The loop's own offset, up to about 10 mV with mismatch, and
+the running shift of the sink bias line (2 to 8 mV) then settle with the
+loop's time constant of about three cycles. A first run of three cycles, and
+an initial condition on the sink bias line as well, were tried in scratch
+decks at tt, ss, ff and ff at -40 C, and both were worse, because a forced
+bias line recovers by itself after the release (the first cycle 24 to 28 mV
+off at ff). The searches therefore start at cycle 12 in the offset benches,
+14 in the decision bench and 20 in ``preamp_gain``, the T/H settling steps at
+the 13th sampling edge, and the converter and spectrum records after 13 to 18
+cycles of still input.
+
+Every bench that searches or records prints the held common mode's change
+over its measured cycles and its distance from T16, with rows of at most
+1 mV and 20 mV at the corners, samples and point of the row that each guards,
+so a bench that starts too early fails. In the converter the held common mode
+moves with the code by up to 18 mV, through the preamps' kick on the T/H
+outputs, so the ramp, SNDR and spectrum benches judge the four cycles before
+their input moves. The decision bench at ff and -40 C is a row of its own,
+``decision_errors_ff_cold``.
+
+One loop for each T/H
+---------------------
+
+The decision bench put three T/Hs on one loop and ``offset_real_th`` two,
+where the converter's loop drives one. The loop then carried three times the
+early switches and settled about three times slower, and from the settled
+start the decision bench's held common mode still fell by 2.5 mV from cycle
+10 to cycle 17 at tt (2.3 mV of change over the measured cycles). Each T/H of
+these benches now has a loop of its own on its own clock generator's PR, and
+the change over the measured cycles from cycle 14 is 0.49 mV at tt and
+0.35 mV at ss (``comparator_decision``, extracted).
+
+Supply bench operating point
+----------------------------
+
+With the hold frame in track and VCMB at its typical track level as initial
+conditions, the operating point of every mismatch sample of
+``converter_supply`` converges without gmin stepping. Sample 28, which took
+611 s, takes about 30 s, and the 30 samples took 715 s in all. The power over
+the 30 samples is 25.05 to 27.12 mW (24.93 to 27.21 mW before) and the bias
+reference sigma 2.12 % (``signoff sim``, schematic, tt).

@@ -8,8 +8,9 @@ covers it. A figure is written as ``bench.figure`` and rows are those of
 ``signoff/hagstone_flash.toml``. Cases 12 and 13 came from a second reading of
 the plan and were checked on the schematic. Cases 14 to 24 came from reading
 the first cut's netlists and rerunning single benches, cases 25 to 28 from
-a reading of the changed plan, and case 29 from simulating the extracted
-slice in the comparator benches.
+a reading of the changed plan, case 29 from simulating the extracted
+slice in the comparator benches, and cases 30 to 32 from a clean-clone run and
+a rerun of the decision bench at ff and -40 C with its nodes saved.
 
 .. list-table::
    :header-rows: 1
@@ -245,6 +246,37 @@ slice in the comparator benches.
        13.4 to 8 fF), which gives 1.00 ns at ss with P2 falling 0.034 ns
        after the slowest SR output.
      - rows decision_time and p2_after_decision on the extracted slice
+
+   * - 30
+     - critical
+     - Every bench with the common-mode loop started at an operating point
+       with VCMB near a rail and measured while it slewed. At ff, 1.89 V and
+       -40 C the decision bench's held common mode was still 77 mV above T16
+       in cycle 20, the searched thresholds were 15 mV off, and every
+       comparator stopped following the 8 mV input.
+     - Settled start: the hold frame starts in track, VCMB and the loop's
+       sampled node start near their running levels, and searches and
+       records begin once the held common mode has settled.
+     - rows decision_errors_ff_cold and the settledness rows (``*_cm_drift``,
+       ``*_cm_level``) of every bench that searches or records
+   * - 31
+     - major
+     - The decision, loaded-offset and preamp benches put several T/Hs on
+       one loop, which then settled about three times slower than the
+       converter's and was still 2 mV off when the decision bench's search
+       began.
+     - Each T/H of the decision and loaded-offset benches has its own loop;
+       the preamp bench's other T/Hs take a copy of VCMB.
+     - rows decision_cm_drift, offset_real_th_cm_drift and
+       preamp_held_cm_drift
+   * - 32
+     - major
+     - The check took about 340 CPU-minutes of simulation, which a 2-core
+       machine cannot finish within CI's 120 minutes.
+     - Settled starts in place of 420 ns waits, the CLK duties of the clock
+       and preamp benches in one run a corner, a shorter start-up bench, and
+       one configuration at a time so that every run has a core of its own.
+     - README run times, from a clean-clone run
 
 Not a fault: the stretch offset of 3 mV is out of reach with these input
 devices, because the pairs alone give 3.5 mV.
