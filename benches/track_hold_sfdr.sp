@@ -5,11 +5,11 @@ vsup vdd 0 {vdd}
 vrp vrefp 0 {vrefp}
 vrn vrefn 0 {vrefn}
 
-* -0.5 dBFS differential tone, 61 cycles in 128 samples, 50 ohm a side, from 65 ns of a settled
+* -0.5 dBFS differential tone, 61 cycles in 128 samples, 50 ohm a side, from 75 ns of a settled
 * start; the record starts at the next sampling edge
 vcm cm 0 {vcmi}
-vtp sp cm sin(0 0.236 95.3125meg 65n 0 0)
-vtn sn cm sin(0 -0.236 95.3125meg 65n 0 0)
+vtp sp cm sin(0 0.236 95.3125meg 75n 0 0)
+vtn sn cm sin(0 -0.236 95.3125meg 75n 0 0)
 rsp sp vinp 50
 rsn sn vinn 50
 
@@ -130,7 +130,7 @@ cplb plb 0 1.2p
 .ic v(xclk.h)=0 v(vcmb)={vcmb_start} v(xcm.sense)={(vrefp + vrefn)/2}
 
 .save v(outp) v(outn) v(clk) v(vcmb) v(t16)
-.csparam tstop=705.100n
+.csparam tstop=715.100n
 .csparam vhalf={vdd/2}
 
 .control
@@ -152,7 +152,7 @@ let held_cm = (v(outp) + v(outn))/2 - v(t16)
 let before = vector(4)
 let k = 0
 repeat 4
-  let edge = 10 + k
+  let edge = 12 + k
   meas tran tsamp when v(clk)=$&vhalf fall=$&edge
   let tread = tsamp + 2.5e-9
   meas tran level find held_cm at=$&tread
@@ -164,11 +164,11 @@ let held_cm_level_mv = vecmax(abs(before))*1e3
 echo "held_cm_drift_mv = $&held_cm_drift_mv"
 echo "held_cm_level_mv = $&held_cm_level_mv"
 
-* record from the 14th sampling edge, the first after the tone starts
+* record from the 16th sampling edge, the first after the tone starts
 let samples = vector(128)
 let k = 0
 repeat 128
-  let edge = 14 + k
+  let edge = 16 + k
   meas tran tsamp when v(clk)=$&vhalf fall=$&edge
   let tread = tsamp + 2.5e-9
   meas tran held find vdiff at=$&tread
