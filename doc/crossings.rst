@@ -4,11 +4,14 @@ Corner crossings
 The sign-off runs tt, ss (1.71 V, -40 C, high R and C) and ff (1.89 V, 85 C,
 low R and C). The specification's ranges also allow the crossings below, and
 each block's shortest bench was run once at each of them with ``make
-crossings`` (``signoff/crossings/crossings.toml``), outside CI. The figures
-below are from one such run after the preamp, clock, T/H, ladder and latch
-repairs of the drawn slice, before the preamp's output short went from 12 to
-8 um. The decision rows are from the extracted slice with its rewired latch
-and the 8 um short, the rest from the schematic.
+crossings`` (``signoff/crossings/crossings.toml``), outside CI. The bias, loop
+and switch rows are from a run after the preamp, clock, T/H, ladder and latch
+repairs, before the preamp's output short went from 12 to 8 um. The decision,
+T/H settling, clock and start-up rows are from a later run on the settled
+starts (the decision on the extracted slice with its rewired latch and the
+8 um short, the rest on the schematic). The clock bench now reads the three
+CLK duties in one run, and the table gives its 50 % figures with the worst of
+the three where that differs.
 
 .. list-table::
    :header-rows: 1
@@ -80,17 +83,17 @@ with an asterisk.
      - 4.07
      - 3.15
    * - Early to input switch gap, ps (30 to 80)
-     - 80.2 *
-     - 63.1
-     - 44.0
-     - 73.2
-     - 56.9
+     - 81.4 * (80.4 to 81.6)
+     - 64.5
+     - 44.5
+     - 73.1
+     - 58.4 (58.9 at 55 %)
    * - Input switch to plate short gap, ps (30 to 80)
      - 60.8
-     - 45.7
+     - 45.4
      - 37.7
      - 65.9
-     - 38.6
+     - 38.4
    * - PLB fall to P2 fall, ns (1.0 at ss)
      - 1.06
      - 0.80
@@ -98,23 +101,23 @@ with an asterisk.
      - 1.04
      - 0.71
    * - Track phase, ns (1.0)
-     - 0.88 *
-     - 1.60
-     - 1.78
-     - 1.31
-     - 1.71
+     - 0.88 * (every duty)
+     - 1.60 (1.35 at 45 %)
+     - 1.78 (1.53 at 45 %)
+     - 1.31 (1.06 at 45 %)
+     - 1.71 (1.46 at 45 %)
    * - PR release to PLB fall, ns (1.0)
-     - 1.34
-     - 1.61
-     - 1.77
-     - 1.42
-     - 1.30
+     - 1.35
+     - 1.61 (1.36 at 55 %)
+     - 1.77 (1.52 at 55 %)
+     - 1.42 (1.17 at 55 %)
+     - 1.30 (1.09 at 55 %)
    * - Worst phase edge, ps (60)
-     - 62.6 *
-     - 57.7
-     - 43.3
-     - 59.4
-     - 53.5
+     - 61.2 * (62.6 at 45 %)
+     - 57.2 (57.6 at 45 %)
+     - 38.9
+     - 55.5
+     - 52.3 (53.3 at 45 %)
    * - CM loop phase margin, deg (60)
      - 80.5
      - 79.3
@@ -141,65 +144,79 @@ with an asterisk.
      - 119.5
    * - T/H settling from sampling, ns (1.0)
      - 0.91
-     - 1.03 *
+     - 0.98
      - 0.59
      - 0.75
      - 0.72
    * - PR release after T/H settling, ns (0.1)
      - 0.57
-     - -0.22 *
+     - -0.17 *
      - 0.07 *
      - 0.24
-     - 0.42
+     - 0.41
    * - T/H gain (0.85 to 0.9)
      - 0.825 *
-     - 0.821 *
+     - 0.822 *
      - 0.851
      - 0.848 *
      - 0.858
    * - Held common mode against T16, mV (20)
-     - 3.0
-     - 2.1
-     - 1.5
-     - 10.4
-     - 6.9
+     - 2.3
+     - 2.4
+     - 1.4
+     - 10.5
+     - 4.2
    * - Decision time from PLB at 8 mV, ns (1.2)
      - 0.89
      - 0.64
-     - 0.52
+     - 0.51
      - 1.00
-     - 0.58
+     - 0.53
    * - Wrong decisions at 8 mV (0)
      - 0
      - 0
-     - 6 *
      - 0
      - 0
+     - 0
+   * - Decision bench, held common mode change over the measured cycles, mV (1)
+     - 2.46 *
+     - 0.88
+     - 0.33
+     - 0.18
+     - 3.72 *
+   * - Converter start-up, VCMB within 1 mV, ns (400)
+     - 335
+     - 215
+     - 230
+     - 270
+     - 305
 
 The misses, all listed in ``signoff/pending`` under ``corner_crossings``,
 are these:
 
-- At ff_cold the drawn slice makes 6 wrong decisions at 8 mV of overdrive,
-  where the table before this round's latch rewiring and 8 um short had
-  none. Comparators 16 and 31 stop following the alternating input. On the
-  schematic slice at ff_cold the 8 um short gives no error (0.40 ns) and the
-  12 um short leaves a comparator undecided in some cycle, so the short alone is
-  not the cause. The comparators there sit close to failing, and the PR
-  release 0.07 ns after the T/H settles (with the 12 um short) is the first
-  suspect. The cause was not confirmed.
-
-- The track phase at ss_hot (0.88 ns) and the early switch gap there
-  (80.2 ps). The poly resistors of the latch delay rise by about 0.5e-3 per
-  kelvin, so the latch edge comes about 0.19 ns later at 85 C.
-- The phase edges at ss_hot (62.6 ps).
-- The T/H at ff_hot_low_supply, which settles in 1.03 ns while PR releases
-  the preamps 0.22 ns before it has settled. PR is timed by a poly RC delay,
+- The track phase at ss_hot (0.88 ns at every duty) and the early switch gap
+  there (80.4 to 81.6 ps). The poly resistors of the latch delay rise by about
+  0.5e-3 per kelvin, so the latch edge comes about 0.19 ns later at 85 C.
+- The phase edges at ss_hot (61.0 to 62.6 ps).
+- The PR release at ff_hot_low_supply, 0.17 ns before the T/H has settled
+  (0.98 ns), and at ff_cold, 0.07 ns after it. PR is timed by a poly RC delay,
   which is short with low resistors, while the hot, low supply slows the
-  follower. The PR margin at ff_cold (0.07 ns) has the same cause. A PR delay
-  of ``l=72`` in place of 66 gave 0.105 ns at ff_cold in an earlier round but
-  cut the window at ss from 1.225 to 1.139 ns and the clocked gain there from
-  2.13 to 2.03, and was not kept.
-- The T/H gain at ss_hot, ff_hot_low_supply and ss_low_passives (0.821 to
+  follower. A PR delay of ``l=72`` in place of 66 gave 0.105 ns at ff_cold in
+  an earlier round but cut the window at ss from 1.225 to 1.139 ns and the
+  clocked gain there from 2.13 to 2.03, and was not kept.
+- The T/H gain at ss_hot, ff_hot_low_supply and ss_low_passives (0.822 to
   0.848), as at ff (row th_gain_range).
+- The decision bench's held common mode still changes by 2.46 and 3.72 mV over
+  its measured cycles at ss_hot and ff_high_passives, where the loop settles
+  more slowly than at the sign-off corners. Every decision there is right.
 
-None of them is mended yet.
+The six wrong decisions that the drawn slice made at ff_cold in the run
+before this one came from the bench, which searched the thresholds while the
+loop was still slewing from its start (Design notes, "Benches that start
+settled"). From the settled start the bench makes none there, with a decision
+time of 0.51 ns and P2 falling 0.138 ns after the slowest SR output, and the
+case is the row ``decision_errors_ff_cold``. The T/H settling at
+ff_hot_low_supply, 1.03 ns in the earlier run, is 0.98 ns from the settled
+start.
+
+None of the misses is mended yet.

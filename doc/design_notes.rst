@@ -814,6 +814,65 @@ outputs, so the ramp, SNDR and spectrum benches judge the four cycles before
 their input moves. The decision bench at ff and -40 C is a row of its own,
 ``decision_errors_ff_cold``.
 
+Each settled bench was compared once with a much later start or with the
+former long wait (``signoff sim``; the comparator benches on the extracted
+slice, the rest on the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Corner
+     - Settled start
+     - Long wait
+   * - Offset, samples 1 and 2, mV
+     - tt (cycle 10 against 40)
+     - 5.1885, 4.0749
+     - 5.1884, 4.0747
+   * - Offset, samples 1 and 2, mV
+     - ss (cycle 12 against 40)
+     - 2.3112, 9.2335
+     - 2.2963, 9.0396
+   * - Offset, samples 1 and 2, mV
+     - ff, -40 C (cycle 12 against 40)
+     - 3.1500, 4.1492
+     - 3.1504, 4.1535
+   * - Decision time, ns, P2 margin, ns, wrong decisions
+     - ss (cycle 14 against 30)
+     - 1.0044, 0.0348, 0
+     - 1.0042, 0.0351, 0
+   * - Decision time, ns, P2 margin, ns, wrong decisions
+     - ff, -40 C (cycle 14 against 30)
+     - 0.5076, 0.138, 0
+     - 0.5076, 0.138, 0
+   * - T/H settling, ns, PR margin, ns, held common mode, mV
+     - ss (edges 13 to 16 against 17 to 20 from the operating point)
+     - 0.9304, 0.4977, 9.30
+     - 0.9303, 0.4976, 9.28
+   * - T/H settling, ns, PR margin, ns, held common mode, mV
+     - ff, -40 C (as above)
+     - 0.5887, 0.0684, 1.44
+     - 0.5887, 0.0684, 1.47
+   * - Ramp codes, tap error, LSB
+     - ss (90 ns against 420 ns)
+     - 32 codes, 0.0090
+     - 32 codes, 0.0091
+   * - SNDR, dB
+     - ss (90 ns against 420 ns)
+     - 31.32
+     - 31.16
+
+The ramp's codes are identical sample for sample. Its held values agree
+within 0.36 mV in 95 % of the 144 samples (median 0.045 mV), and three
+samples at the ends of the ramp differ by up to 0.81 mV, within the deck's
+relative tolerance of 2e-3 (about 0.9 mV at 0.45 V). Sample 2 of the offset at
+ss moved by 0.19 mV, one and a half times the search's last step of
+0.125 mV, while the held common mode changed by 0.4 to 0.9 mV over the
+search at both starts, so a late decision changed rather than the start. The long SNDR run
+held its input on the middle threshold before the tone, the settled one half
+an LSB above it, and the 0.16 dB between them includes that difference.
+
 One loop for each T/H
 ---------------------
 
