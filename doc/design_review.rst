@@ -198,8 +198,9 @@ a rerun of the decision bench at ff and -40 C with its nodes saved.
      - minor
      - The loop's sense node floats in the operating point, so VCMB started
        at the rail and still drifted 3 mV at 200 ns.
-     - Start-up shown from a supply ramp; the converter benches wait 420 ns.
-     - row converter_startup_time
+     - Start-up shown from a supply ramp; the benches start settled and
+       check it (case 30).
+     - row converter_startup_time and the settledness rows
    * - 24
      - major
      - Over eight mismatch draws at tt the bias reference ran from 8.8 to

@@ -24,58 +24,58 @@ clock come from outside the macro.
 
 ## Results
 
-The converter, T/H, bias and clock figures below are from the last
-clean-clone run of `.ci/run` (`make check`), before this round changed the
-preamp's output short from 12 to 8 um and rewired the slice's latch. The
-comparator figures (offset, decision, slice, preamp gain) are from `signoff
-sim` runs of this round on the final circuits and layout. The corners are
-those of `signoff/hagstone_flash.limits.toml`: tt (1.80 V, 27 C), ss (1.71 V,
--40 C, high R and C) and ff (1.89 V, 85 C, low R and C). Rows marked
-extracted simulate the drawn slice's extracted netlist (capacitance only) with
-the other blocks from the schematic. The rest are from the schematic. Mismatch
-rows use 30 fixed-seed samples at tt.
+The figures below are from a clean-clone run of `.ci/run` (`make check`) with
+an empty HOME on commit cb84572, which ended SIGNOFF OPEN for the converter
+(every failing item on the pending list) and SIGNOFF PASS for the drawn
+slice. The corners are those of `signoff/hagstone_flash.limits.toml`: tt
+(1.80 V, 27 C), ss (1.71 V, -40 C, high R and C) and ff (1.89 V, 85 C, low R
+and C). Rows marked extracted simulate the drawn slice's extracted netlist
+(capacitance only) with the other blocks from the schematic. The rest are
+from the schematic. Mismatch rows use 30 fixed-seed samples at tt.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | Codes seen on a 1.1 Vpp ramp (`converter_ramp.codes_seen`) | all 32, at tt and at every corner | 32 / 32 / 32 (tt/ss/ff) | met |
 | Code decreases on the rising ramp (`converter_ramp.backsteps`) | none | 0 / 0 / 0 | met |
 | Ramp density (`converter_ramp.samples_per_lsb`) | at least 4 | 4.03 | met |
-| Typical ramp at 45 and 55 % CLK duty (`signoff sim`, outside CI) | all 32 codes, no decrease | 32 and 32 codes, 0 decreases | met |
-| SNDR at 95.3125 MHz, -0.5 dBFS, 128 points (`converter_sndr.sndr_db`) | at least 27 dB at tt | 31.2 dB | met (stretch 29 dB met) |
-| Power, ladder included (`converter_sndr.power_mw`) | at most 28 mW at tt | 25.83 mW | met |
-| Power in every mismatch sample (`converter_supply.power_mw`) | at most 28 mW | 24.93 to 27.21 mW | met |
+| Typical ramp at 45 and 55 % CLK duty (`signoff sim`, outside CI, an earlier round) | all 32 codes, no decrease | 32 and 32 codes, 0 decreases | met |
+| SNDR at 95.3125 MHz, -0.5 dBFS, 128 points (`converter_sndr.sndr_db`) | at least 27 dB at tt | 31.18 dB | met (stretch 29 dB met) |
+| Power, ladder included (`converter_sndr.power_mw`) | at most 28 mW at tt | 25.75 mW | met |
+| Power in every mismatch sample (`converter_supply.power_mw`) | at most 28 mW | 25.05 to 27.12 mW | met |
 | Bias reference over mismatch (`converter_supply.iref_ua`) | sigma at most 3 % of the mean | 2.1 % | met |
-| Comparator offset sigma (`comparator_offset.offset_mv`) | at most 5 mV | 4.68 mV, extracted | met (stretch 3 mV not met) |
-| Decision time at 8 mV from PLB (`comparator_decision.decision_ns`) | at most 1.2 ns | 0.70 / 1.00 / 0.53 ns, extracted | met |
+| Comparator offset sigma (`comparator_offset.offset_mv`) | at most 5 mV | 4.67 mV, extracted | met (stretch 3 mV not met) |
+| Decision time at 8 mV from PLB (`comparator_decision.decision_ns`) | at most 1.2 ns | 0.68 / 1.00 / 0.53 ns, extracted | met |
+| Wrong decisions at 8 mV at ff, 1.89 V, -40 C (`decision_errors_ff_cold`) | none | 0, extracted | met |
 | Drawn slice alone, decision time at 8 mV (`slice_decision.decision_ns`) | at most 1.2 ns | 0.70 / 1.03 / 0.54 ns, no error, extracted | met |
 | Drawn slice, Magic and KLayout DRC, netgen LVS | clean, match | clean, match, 21,112 um^2 | met |
-| T/H settling from the sampling instant (`track_hold_settling.settle_ns`) | at most 1.0 ns | 0.74 / 0.93 / 0.91 ns | met |
-| T/H SFDR at 95.3125 MHz (`track_hold_sfdr.sfdr_db`) | at least 38 dB | 62.3 / 50.9 / 52.6 dB | met |
+| T/H settling from the sampling instant (`track_hold_settling.settle_ns`) | at most 1.0 ns | 0.74 / 0.93 / 0.60 ns | met |
+| T/H SFDR at 95.3125 MHz (`track_hold_sfdr.sfdr_db`) | at least 38 dB | 63.2 / 50.9 / 52.9 dB | met |
 | CM loop phase margin (`cm_servo_loop.phase_margin_deg`) | at least 60 deg | 79.6 / 80.4 / 78.8 deg | met |
 | Bias start-up after a 1 us supply ramp (`bias_startup.startup_us`) | at most 1.0 us | 0 (up before the ramp ends) | met |
-| Converter start-up, VCMB within 1 mV (`converter_startup.startup_ns`) | at most 400 ns after a 100 ns ramp | 260 / 370 / 260 ns | met |
-| Ladder tap error at the latch edge (`converter_ramp.tap_error_lsb`) | at most 0.1 held LSB | 0.029 / 0.008 / 0.083 | met |
-| Track time constant (`switch_ron.track_tau_ps`) | at most 150 ps | 125 / 141 / 120 ps | met |
-| T/H gain (`track_hold_settling.th_gain`) | 0.85 to 0.9 | 0.857 / 0.866 / 0.825 | pending at ff |
+| Converter start-up, VCMB within 1 mV (`converter_startup.startup_ns`) | at most 400 ns after a 100 ns ramp | 300 / 370 / 265 ns | met |
+| Held common mode settled in every bench that searches or records (`*_cm_drift`, `*_cm_level`) | change at most 1 mV, within 20 mV of T16 | 0.68 mV and 15.1 mV at worst | met |
+| Ladder tap error at the latch edge (`converter_ramp.tap_error_lsb`) | at most 0.1 held LSB | 0.031 / 0.009 / 0.087 | met |
+| Track time constant (`switch_ron.track_tau_ps`) | at most 150 ps | 125 / 141 / 119 ps | met |
+| T/H gain (`track_hold_settling.th_gain`) | 0.85 to 0.9 | 0.857 / 0.867 / 0.825 | pending at ff |
 | DNL and INL, 95th percentile of 100 model instances | 0.9 and 0.7 LSB | not built | pending |
 | Encoder bench and flow | 0 failures, no negative slack | not built | pending |
 
 The project's own rows (preamp gain at the latch edge, clock timing at 45, 50
-and 55 % duty, and others) are in `signoff/hagstone_flash.toml`, and every row
-not met is listed with its figure in `signoff/pending`. The preamp's gain at
-the latch edge holds at every corner and duty (2.12 at ss at worst), its
-output common mode at the latch edge stays within 35 mV of its static level,
-and the end thresholds within 0.019 held LSB. The decision at ss came from
-1.22 to 1.00 ns once the latch's cross-coupled devices moved to each
-comparator's centre, where the StrongARM outputs carry 8 fF of wiring in place
-of 13 fF. The offset sigma meets its row on these seeds with little margin
-(4.68 mV, against a Pelgrom estimate of about 4.2 mV). The main misses are the
-preamp's output time constant (0.74 to 1.42 ns against 0.3 ns), the T/H gain
-at ff (0.825), the offset on a T/H loaded by real preamps against the bench's
-capacitor (1.41 and 0.10 mV on two samples against 0.3 mV) and the crossing corners in
-`doc/crossings.rst`, where the drawn slice makes wrong decisions at 8 mV at
-ff_cold (1.89 V, -40 C), a failure that this round brought in and that is not
-mended yet.
+and 55 % duty, the held common mode of every bench that searches or records,
+and others) are in `signoff/hagstone_flash.toml`, and every row not met is
+listed with its figure in `signoff/pending`. The preamp's gain at the latch
+edge holds at every corner and duty (2.12 at ss at worst), its output common
+mode at the latch edge stays within 35 mV of its static level, and the end
+thresholds within 0.019 held LSB. The offset sigma meets its row with little
+margin (4.67 mV, against a Pelgrom estimate of about 4.2 mV). The main misses
+are the preamp's output time constant (0.74 to 1.42 ns against 0.3 ns), the
+T/H gain at ff (0.825), the offset on a T/H loaded by real preamps against the
+bench's capacitor (0.63 and 1.75 mV on two samples against 0.3 mV) and the
+crossing corners in `doc/crossings.rst`. The drawn slice's wrong decisions at
+ff, 1.89 V and -40 C came from the bench, which searched while the T/H's
+common-mode loop was still slewing from its start. Every bench with the loop
+now starts settled (Design notes, "Benches that start settled"), and that
+case is a row of its own.
 
 The settling row is timed from the sampling instant, the rise of the early
 switch's gate. The clock generator adds 0.39 ns (tt) to 0.48 ns (ss) from the
@@ -101,38 +101,37 @@ picture is made by `scripts/layout_png.py` (`make layout-png`).
 ## Run times
 
 Each run is one ngspice thread. The converter decks use KLU and
-`set xtrtol=7`. The times below are wall times in the second clean-clone run
-of the merged repairs, on an 8-core machine with nothing else running, while
-the rest of the sign-off ran beside each bench.
+`set xtrtol=7`. The two configurations run one after the other with every
+core, so each run has a core of its own, and a run's CPU time below is the
+time from its `run.log.cmd` to the last write of its `run.log` in the
+clean-clone run on commit cb84572 (8 cores, nothing else running).
 
-| Bench | tt | ss | ff |
+| Bench | Runs | CPU-minutes | Longest run, minutes |
 |---|---|---|---|
-| converter_ramp (1.13 us) | 31 min | 30 min | 30 min |
-| converter_sndr (1.06 us) | 29 min | not run | not run |
-| converter_startup (0.6 us) | 9.5 min | about 10 min | about 10 min |
-| converter_supply (30 samples) | about 1 min each, one sample 9.5 min | | |
-| comparator_offset (30 samples, extracted slice) | about 1.5 min each | | |
-| comparator_decision (three extracted slices) | 6 min | 6 min | 6 min |
-| track_hold_sfdr | 12 min at worst | | |
+| converter_ramp (0.82 us) | 3 | 18.6 | 6.4 (tt) |
+| comparator_offset (extracted slice) | 30 | 13.2 | 0.5 |
+| converter_supply | 30 | 11.2 | 0.4 |
+| comparator_decision (three extracted slices) | 4 | 11.2 | 3.2 (ff, -40 C) |
+| track_hold_sfdr | 3 | 9.9 | 3.4 (ss) |
+| offset_method | 2 | 9.1 | 4.8 |
+| clock_timing (three duties a run) | 3 | 7.3 | 2.5 (ff) |
+| converter_startup (0.5 us) | 3 | 6.9 | 2.4 (tt) |
+| preamp_gain (three duties a run) | 3 | 6.7 | 2.4 (ss) |
+| converter_sndr (0.75 us) | 1 | 6.1 | 6.1 |
+| offset_real_th | 2 | 5.1 | 2.7 |
+| track_hold_settling | 3 | 3.0 | 1.0 (ss) |
+| slice_decision (slice configuration) | 3 | 2.6 | 0.9 (tt) |
+| bias_startup, cm_servo_loop, switch_ron | 9 | 0.6 | 0.2 |
+| Total | | 111.6 | |
 
-The whole `.ci/run` took 49 minutes of wall time (2940 s) and about 377
-minutes of CPU time, against an aim of 30 and a limit of 45 minutes. Since
-then the offset search starts at cycle 10 (about 1.6 minutes a sample), the
-preamp gain runs last 112 ns (about 3.3 minutes each), the clock timing runs
-end at 25 ns (17 % less CPU each), and the longest project rows are listed
-first, so that they do not start last. A clean-clone run on the commit with
-these changes took 65 minutes (3888 s), with two other simulations running
-beside it for about 15 minutes, so the check is well over its 45-minute
-limit. The
-typical SNDR run is the last to end: it starts about 15 minutes in, after the
-30 offset samples, the three decision runs, the T/H settling runs and the T/H
-spectrum runs that come before it in the locked row order. On a 2-core
-machine the CPU time alone would take over three hours. Since that run the
-clock timing bench reads the three CLK duties in one transient, three runs a
-check in place of nine, with about 9 % less CPU over the three corners
-(Design notes, "Clock duties in one run"). The preamp gain
-bench runs its three duties in one transient of 322 ns a corner in place of
-three runs of 112 ns.
+The whole `.ci/run` took 16.3 minutes of wall time (978 s) and 112.7 minutes
+of user and system CPU time, against an aim of 30 and a limit of 45 minutes,
+so a 2-core machine needs about an hour. The previous check took 44 to 65
+minutes and about 340 CPU-minutes, for three reasons: the converter decks
+waited 420 ns of their 1.1 us for the common-mode loop, the clock and preamp
+benches ran once per CLK duty, and the two configurations ran side by side
+with 16 simulations on 8 cores, which stretched the runs (the typical ramp took
+28 minutes there for 1.13 us, against 6.4 minutes here for 0.82 us).
 
 ## Ports
 
