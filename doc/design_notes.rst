@@ -854,6 +854,14 @@ slice, the rest on the schematic).
      - ff, -40 C (as above)
      - 0.5887, 0.0684, 1.44
      - 0.5887, 0.0684, 1.47
+   * - T/H SFDR, dB
+     - ss (tone from 75 ns against 420 ns)
+     - 50.90
+     - 51.07
+   * - T/H SFDR, dB
+     - ff, -40 C (as above)
+     - 66.93
+     - 66.38
    * - Ramp codes, tap error, LSB
      - ss (90 ns against 420 ns)
      - 32 codes, 0.0090
@@ -863,7 +871,11 @@ slice, the rest on the schematic).
      - 31.32
      - 31.16
 
-The ramp's codes are identical sample for sample. Its held values agree
+The spectrum's held samples agree within 0.24 mV at ff and -40 C, and within
+0.60 mV in 95 % of the samples at ss (0.81 mV at most), where the tone's start
+moves the common mode that the loop then follows for a few cycles; the SFDR
+of 66 dB at ff and -40 C moves by 0.55 dB with those small changes. The
+ramp's codes are identical sample for sample. Its held values agree
 within 0.36 mV in 95 % of the 144 samples (median 0.045 mV), and three
 samples at the ends of the ramp differ by up to 0.81 mV, within the deck's
 relative tolerance of 2e-3 (about 0.9 mV at 0.45 V). Sample 2 of the offset at
