@@ -872,10 +872,10 @@ slice, the rest on the schematic).
      - 31.16
 
 The spectrum's held samples agree within 0.24 mV at ff and -40 C, and within
-0.60 mV in 95 % of the samples at ss (0.81 mV at most), where the tone's start
-moves the common mode that the loop then follows for a few cycles; the SFDR
-of 66 dB at ff and -40 C moves by 0.55 dB with those small changes. The
-ramp's codes are identical sample for sample. Its held values agree
+0.60 mV in 95 % of the samples at ss (0.81 mV at most). The cause of the
+larger differences at ss was not looked into. The SFDR moved by 0.16 dB at ss
+and by 0.55 dB at ff and -40 C, where it is 66 dB and set by very small
+harmonics. The ramp's codes are identical sample for sample. Its held values agree
 within 0.36 mV in 95 % of the 144 samples (median 0.045 mV), and three
 samples at the ends of the ramp differ by up to 0.81 mV, within the deck's
 relative tolerance of 2e-3 (about 0.9 mV at 0.45 V). Sample 2 of the offset at
