@@ -1,9 +1,4 @@
 #!/usr/bin/env bash
-# The encoder's self-checking bench and reset test in Icarus, from the project root it is started
-# in (so that a patched copy of rtl/encoder.sv is the one compiled). Builds into $SIGNOFF_DIR, or
-# a temporary folder when it is unset, and prints "failures = N" and "unknown_outputs = N".
-# Exits non-zero when a compile or a simulation fails, when a figure line is missing or
-# malformed, or when the reset test sees a known 1 on the output while rst_n is low.
 set -euo pipefail
 
 if [[ ! -f rtl/encoder.sv || ! -f rtl/tb/encoder_bench.sv || ! -f rtl/tb/encoder_reset.sv ]]; then

@@ -1,12 +1,5 @@
 `timescale 1ns / 1ps
 
-// Self-checking bench of rtl/encoder.sv against a count-based reference model.
-// Stimulus: the 32 clean thermometer codes ascending and in a shuffled order (fixed seed), every
-// single-bit flip of every clean code (a 0 among the ones or a 1 among the zeros, at bit 0,
-// bit 30 and every bit between, next to the transition included), hand-worked vectors, and
-// rst_n asserted three times mid-run. Each cycle the output is compared with the reference's
-// code two clock edges after its thermometer; a mismatch, an X or Z bit and a missing
-// comparison each count once. The last line is "failures = N".
 module encoder_bench;
 
     localparam real PERIOD_NS = 10.0;
@@ -26,11 +19,9 @@ module encoder_bench;
     int checks = 0;
     int cycles_planned = 0;
 
-    // Reference model, written from the behaviour rather than from the RTL's structure: pad the
-    // sampled word with a 1 below bit 0 and a 0 above bit 30, keep a bit where at least two of
-    // the three bits of its window are 1, and count the ones that remain. It is defined only
-    // where the corrected word is a clean thermometer (ones at the bottom, zeros above); every
-    // stimulus of this bench is of that kind, and any other input is flagged as a failure.
+    // reference, from the behaviour: a bit stays where two of its three-bit window are 1, and the
+    // code is the count of ones left. It holds only where that leaves a clean thermometer, so any
+    // other stimulus counts as a failure.
     function automatic logic [30:0] reference_kept(input logic [30:0] t);
         logic [32:0] padded;
         logic [30:0] kept;

@@ -1,18 +1,8 @@
 `timescale 1ns / 1ps
 
-// Reset test of rtl/encoder.sv in Icarus, from unknown inputs and an unknown, then undriven,
-// clock. The design starts with clk, rst_n and thermometer all X. rst_n is asserted twice, the
-// second time mid-run, and while it is low the clock makes X and Z edges and the thermometer is
-// X or changing; rst_n is released with the clock low and the thermometer still X, which turns
-// known before the next rising clock edge and then changes every cycle.
-// The contract checked, as an integrator would expect it: from the assertion of rst_n on, code
-// is known (and 0 while rst_n is low), whatever clk and thermometer do during the reset, provided
-// that after the release clk makes no X edge and thermometer is known at each rising clk edge;
-// an X clocked in after the release would propagate, as in any register.
-// The output is sampled every 0.5 ns from the first assertion, a quarter of a nanosecond off the
-// stimulus's edges; each X or Z bit at a sample counts once, and so does each sample not taken.
-// The lines printed are "unknown_outputs = N" and "reset_code_errors = N" (bits known as 1 while
-// rst_n is low).
+// From the assertion of rst_n on, code must be known, and 0 while rst_n is low, whatever clk and
+// thermometer do during reset. After the release clk makes no X edge and thermometer is known at
+// each rising edge, because an X clocked in after the release would propagate as in any register.
 module encoder_reset;
 
     localparam int SEED = 20260612;
