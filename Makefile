@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl tables layout layout-png test signoff check converter crossings plots clean
+.PHONY: all build rtl tables layout layout-png test signoff check converter crossings plots flow clean
 
 all: build
 
@@ -62,6 +62,10 @@ CROSSING_CORNERS := ss_hot,ff_hot_low_supply,ff_cold,ss_low_passives,ff_high_pas
 
 crossings: build
 	signoff sim -j $(JOBS) --out build/crossings signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)
+
+# the encoder through the stock OpenROAD flow
+flow:
+	SIGNOFF_DIR=$(CURDIR)/build/flow bash flow/encoder.sh
 
 # datasheet plots from the last signoff run (needs matplotlib)
 plots:
