@@ -2,17 +2,24 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl tables layout layout-png test signoff check converter crossings plots flow clean
+.PHONY: all build rtl model tables layout layout-png test signoff check converter crossings plots flow clean
 
 all: build
 
-build: rtl tables layout
+build: rtl model tables layout
 
 rtl: build/rtl/encoder.vvp
 
 build/rtl/encoder.vvp: rtl/encoder.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# the converter model and its bench, in Icarus
+model: build/model/model_bench.vvp
+
+build/model/model_bench.vvp: model/hf_adc_model.sv model/model_bench.sv rtl/encoder.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
 
 tables: build/tables/.done
 

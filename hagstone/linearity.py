@@ -41,3 +41,27 @@ def dnl_inl(levels):
 
 def peak(values):
     return max(abs(value) for value in values)
+
+
+def levels_from_counts(counts):
+    """Transition levels, in samples of a linear ramp, from the code density of that ramp.
+
+    Level k is the number of samples below code k, so the end codes may hold any number of samples,
+    while every inner code must be seen.
+    """
+    counts = [int(count) for count in counts]
+    if len(counts) < 4:
+        raise ValueError("at least four codes are needed")
+    if any(count < 0 for count in counts):
+        raise ValueError("a code count is negative")
+    if counts[0] == 0 or counts[-1] == 0:
+        raise ValueError("the ramp does not reach both end codes")
+    missing = [code for code, count in enumerate(counts[1:-1], start=1) if count == 0]
+    if missing:
+        raise ValueError(f"codes {missing} are missing")
+    levels = []
+    below = 0
+    for count in counts[:-1]:
+        below += count
+        levels.append(float(below))
+    return levels
