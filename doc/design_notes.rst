@@ -906,3 +906,47 @@ conditions, the operating point of every mismatch sample of
 611 s, takes about 30 s, and the 30 samples took 715 s in all. The power over
 the 30 samples is 25.05 to 27.12 mW (24.93 to 27.21 mW before) and the bias
 reference sigma 2.12 % (``signoff sim``, schematic, tt).
+
+Model offsets in one transient
+------------------------------
+
+The model's block run was first written as one transient holding every
+comparator of an array, each group of four on a T/H, loop and clock generator
+of its own, with the references forced so that the whole group searches at
+once. At tt with the kit's mismatch off, the 8-group deck needed 2.6 GB and
+reached 20 ns of its 105 ns in about 2.5 minutes after a parse of about two
+minutes, so the three arrays would have taken far more than the 10 minutes a
+run is allowed. The cost grows faster than the device count on two counts.
+ngspice's parse of the kit's devices grows about as the square of their
+number (1, 2 and 4 extracted slices parsed in 2.9, 7.7 and 26.5 s, and 8, 16
+and 32 schematic comparators in 2.4, 5.4 and 26.7 s, with about 0.8 MB of
+memory a device), and the independent groups' latch decisions and T/H steps
+fall at different times, so every group pays for every other group's time
+points.
+
+The bench now runs one transient for each group of seven or eight comparators
+on one T/H (four transients an array). The references of each comparator are
+forced from the ladder's taps and moved by its own successive approximation,
+so the group searches at once while the T/H holds the group's mean threshold.
+This moves a comparator's input pair by up to 3.5 held LSB (about 48 mV) from
+the level at which it decides in the converter. With the mismatch off, the
+eight comparators of each schematic group reached the same offset within the
+search's 0.125 mV, so the offset barely follows that level. A run of two
+arrays with the mismatch on and one with it off takes about 6.5 minutes at
+tt, ss and ff, and each transient draws from a seed of its own
+(1000 times the sample, plus 10 times the array, plus the group), because
+transients built alike from one seed would draw alike.
+
+The drawn slice's four comparators show a systematic offset of -1.2 and
++1.3 mV on alternate comparators at tt with the mismatch off, against 0.04 to
+0.09 mV for the schematic comparators, which points to the slice's layout.
+The model's random sigma (3.4 to 3.9 mV over the corners) is lower than the
+offset row's 4.67 mV, because 27 of its 31 comparators are schematic ones.
+With 4.67 mV in its place the model gave 0.79 LSB of DNL and 0.45 LSB of INL
+at the 95th percentile (tt, sample 1), within their rows. The model's SNDR at
+tt is 31.70 dB against 31.18 dB from the transistor converter.
+
+The seeded arrays' held common mode sits up to 24.6 mV from T16 (ss, sample
+1), beyond the 20 mV held by the other benches' rows, because each T/H's loop
+carries its own mismatch, and it changes by up to 1.14 mV over the search
+(ss). No row holds this bench's settledness.

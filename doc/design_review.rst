@@ -278,6 +278,26 @@ a rerun of the decision bench at ff and -40 C with its nodes saved.
        and preamp benches in one run a corner, a shorter start-up bench, and
        one configuration at a time so that every run has a core of its own.
      - README run times, from a clean-clone run
+   * - 33
+     - major
+     - The model's block run held all 31 comparators of an array in one
+       transient. ngspice's parse grows about as the square of the kit's
+       device count and every independent group pays for the others' time
+       points, so one array took far longer than the 10 minutes a run may
+       take.
+     - A transient for each group of seven or eight comparators on its own
+       T/H, with every comparator's references searched at once, and a seed
+       for each transient.
+     - rows dnl, inl and model_instances at tt, ss and ff, with the run's
+       CPU printed as ``model_linearity.cpu_s``
+   * - 34
+     - minor
+     - A random sigma taken from the 31 comparators of one array has about
+       13 % error, and one seed's offsets mix the systematic and random
+       parts.
+     - Two seeded arrays against one with the kit's mismatch off, 62
+       differences.
+     - ``model_linearity.offsets_compared`` and ``random_sigma_mv``
 
 Not a fault: the stretch offset of 3 mV is out of reach with these input
 devices, because the pairs alone give 3.5 mV.

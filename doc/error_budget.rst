@@ -146,6 +146,10 @@ With 4.4 mV of offset against the 27 mV held LSB, the threshold sigma is
 0.16 LSB. Over 31 thresholds the 95th percentile of the peak DNL is about
 0.73 LSB, and of the peak INL, with the step fitted to minimize the peak INL,
 about 0.45 LSB. The limits are 0.9 and 0.7 LSB. They are checked by
-``model_linearity`` over 100 instances of the real-number model, which is not
-built yet (see ``signoff/pending``). The DNL and INL code is in
+``model_linearity`` over 100 instances of the real-number model, which takes
+its offsets from its own block runs. It gives 0.55 to 0.66 LSB of DNL and
+0.31 to 0.38 LSB of INL at the 95th percentile over tt, ss and ff and two
+samples, with a measured random sigma of 3.3 to 3.9 mV (mostly schematic
+comparators), and 0.79 and 0.45 LSB at tt with the drawn slice's 4.67 mV in
+its place (``signoff sim``, model). The DNL and INL code is in
 ``hagstone/linearity.py``.
