@@ -10,7 +10,11 @@ inner segments are scaled by G and its two end segments take up the rest of the
 
 Each line names the bench or estimate that checks it. A bench figure is written
 as ``bench.figure`` and is printed by ``signoff sim`` or ``signoff run``.
-Estimates are hand calculations and say so.
+Estimates are hand calculations and say so. Because ngspice has no periodic
+noise analysis and its devices are silent in transient, the noise of the
+clocked circuits is estimated with ``.noise`` at static operating points, and
+every ideal source that holds a node for such a point is explained in its
+bench.
 
 Noise and quantization
 ----------------------
@@ -33,25 +37,42 @@ Noise and quantization
      - 0.5 mV rms
      - estimate (ngspice devices are silent in transient)
    * - Follower noise
-     - 4kT(2/3)/gm over the output bandwidth, gm about 30 mS into 4 pF,
-       about 30 uV rms a side
+     - The follower in hold, with its hold nodes held at their level and 1.86 pF
+       of preamp inputs a side, output noise from 1 MHz to 10 GHz:
+       0.10, 0.085 and 0.12 mV rms differential at tt, ss and ff (hand
+       estimate 4kT(2/3)/gm into 4 pF, about 30 uV rms a side)
      - 1.5 mV rms with the next two lines
-     - estimate; no ``.noise`` bench yet
+       (``noise_estimates.noise_total_mv``: 0.34, 0.28 and 0.38 mV)
+     - ``noise_estimates.follower_noise_mv``, a ``.noise`` estimate from a
+       static operating point, ``signoff sim`` on the schematic
    * - Preamp noise
-     - four input devices at 0.4 mS each, noise bandwidth 1/(4 tau) with
-       tau about 0.3 ns, about 0.3 mV rms input-referred
+     - Comparator 16 at its threshold with PR low, output noise from 1 MHz
+       to 10 GHz over its static gain of 3.1 to 3.2: 0.28, 0.25 and
+       0.32 mV rms input-referred at tt, ss and ff (hand estimate 0.3 mV)
      - as above
-     - estimate; no ``.noise`` bench yet
+     - ``noise_estimates.preamp_noise_mv``, a ``.noise`` estimate from a
+       static operating point, ``signoff sim`` on the schematic
    * - Latch noise
-     - about 1 mV rms at the StrongARM input, divided by the preamp gain
-       of 2.5, about 0.4 mV rms
+     - StrongARM held at the instant PLB falls, with its tail on and its
+       drains and outputs at the reset level. The input-referred density
+       over 1/(2T), where T is the time from PLB to the outputs leaving
+       reset (130, 204 and 101 ps), gives 0.30, 0.22 and 0.35 mV rms at the
+       latch input and 0.15, 0.11 and 0.18 mV through a preamp gain of 2.
+       The regeneration's own noise is not counted.
      - as above
-     - estimate; no ``.noise`` bench yet
+     - ``noise_estimates.latch_noise_mv``, a ``.noise`` estimate from a
+       static operating point, ``signoff sim`` on the schematic
    * - Aperture jitter
      - SNR = -20 log(2 pi fin sigma_t). At 95.3 MHz, 5 ps rms gives 50 dB.
        The 52 ps of 1/(2 pi fin 2^5) bounds the slope error to half an LSB.
+       Each of the seven stages from CLK to P1E is held at its midpoint,
+       and its output noise from 1 MHz to 100 GHz over the slope of its
+       edge in a transient of the same chain adds to 0.17, 0.20 and
+       0.12 ps rms at tt, ss and ff. The static gain of a stage overstates
+       the noise that it adds while it switches.
      - internal clock path 1 ps rms, 5 ps rms in all
-     - estimate; the clock path's ``.noise`` run is not written yet
+     - ``noise_estimates.clock_jitter_ps``, a ``.noise`` estimate from
+       static operating points, ``signoff sim`` on the schematic
 
 The noise sources add to well under 1 mV rms against the 9 mV of quantization
 noise, so SNDR is set by quantization, the T/H's distortion and the
