@@ -128,7 +128,10 @@ the other blocks from the schematic), or from the converter model. The
 transistor and extracted figures are from the clean-clone run of ``.ci/run``
 recorded in the README. The model figures are from ``signoff sim`` of
 ``model_linearity`` at tt, ss and ff on samples 1 and 2, and the encoder's
-from ``signoff sim`` of ``encoder_bench`` and ``encoder_flow``.
+from ``signoff sim`` of ``encoder_bench`` and ``encoder_flow``. The noise
+figures are estimates from ``.noise`` at static operating points, because
+ngspice has no periodic noise analysis (Error budget, "Noise and
+quantization").
 
 .. list-table:: Converter, transistors
    :header-rows: 1
@@ -241,6 +244,19 @@ from ``signoff sim`` of ``encoder_bench`` and ``encoder_flow``.
      - 0
      - 0
      - schematic
+   * - Follower, preamp and latch noise at the comparator input
+       (noise_estimates)
+     - at most 1.5 mV rms
+     - 0.34 mV
+     - 0.28 mV
+     - 0.38 mV
+     - .noise estimate, schematic
+   * - Clock path jitter, CLK to the sampling edge (noise_estimates)
+     - at most 1 ps rms
+     - 0.17 ps
+     - 0.20 ps
+     - 0.12 ps
+     - .noise estimate, schematic
 
 .. list-table:: Converter model
    :header-rows: 1

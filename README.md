@@ -24,6 +24,9 @@ clock come from outside the macro.
 
 ## Results
 
+The datasheet (`doc/datasheet.rst`) gives the ports, timing, operating
+conditions and every result by corner, with its source and plots.
+
 The figures below are from a clean-clone run of `.ci/run` (`make check`) with
 an empty HOME on commit cb84572, which ended SIGNOFF OPEN for the converter
 (every failing item on the pending list) and SIGNOFF PASS for the drawn
@@ -57,8 +60,11 @@ from the schematic. Mismatch rows use 30 fixed-seed samples at tt.
 | Ladder tap error at the latch edge (`converter_ramp.tap_error_lsb`) | at most 0.1 held LSB | 0.031 / 0.009 / 0.087 | met |
 | Track time constant (`switch_ron.track_tau_ps`) | at most 150 ps | 125 / 141 / 119 ps | met |
 | T/H gain (`track_hold_settling.th_gain`) | 0.85 to 0.9 | 0.857 / 0.867 / 0.825 | pending at ff |
-| DNL and INL, 95th percentile of 100 model instances | 0.9 and 0.7 LSB | not built | pending |
-| Encoder bench and flow | 0 failures, no negative slack | not built | pending |
+| DNL and INL, 95th percentile of 100 model instances (`model_linearity`, two samples a corner) | at most 0.9 and 0.7 LSB | 0.60 / 0.66 / 0.58 and 0.34 / 0.38 / 0.33 LSB at worst, model | met |
+| Model SNDR against the transistor run (`model_agreement_db`) | within 1.5 dB at tt | 31.70 against 31.18 dB | met |
+| Follower, preamp and latch noise, and clock path jitter (`noise_estimates`, `.noise` at static operating points) | at most 1.5 mV and 1 ps rms | 0.38 mV and 0.20 ps at worst, estimate | met |
+| Encoder self-checking bench and reset test (`encoder_bench`) | no failure, no unknown output | 0 and 0, Icarus | met |
+| Encoder through the stock flow at 5 ns, slow and fast Liberty, 5 % derate (`encoder_flow`) | no negative slack, no violation | 0.329 ns worst (hold, fast), 0 violations | met |
 
 The project's own rows (preamp gain at the latch edge, clock timing at 45, 50
 and 55 % duty, the held common mode of every bench that searches or records,
@@ -152,7 +158,10 @@ The project needs these tools on the PATH:
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
   the pending list, `signoff/pending`.
 - ngspice 45 with XSPICE and its Icarus Verilog co-simulation library
-  (`ivlng.so`, used by `d_cosim`), and Icarus Verilog (`iverilog`).
+  (`ivlng.so`, used by `d_cosim`), and Icarus Verilog (`iverilog`, `vvp`)
+  for the encoder's co-simulation, its benches and the converter model.
+- OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (whose
+  slang frontend reads the SystemVerilog), for the encoder's flow.
 - The SKY130 PDK (sky130A) under `$PDK_ROOT`.
 - Python 3 with NumPy, pytest and gdstk (`.ci/run` installs the pinned
   versions), and KLayout's Python (`$PYTHON_EXE`) for the layout picture.
@@ -179,9 +188,11 @@ tt, ss and ff) to `build/tables/`. Every size in `circuits/` cites them.
 | `circuits/` | one SPICE subcircuit a block (`hf_*.spice`); `hf_comparator`, `hf_comparator_array`, `hf_slice4` and `hf_adc` are compositions |
 | `benches/` | plain ngspice testbenches, one a bench of the configurations |
 | `layout/` | the gdstk script that draws the four-comparator slice (`make layout`) |
-| `rtl/` | the encoder (`encoder.sv`) |
-| `hagstone/` | the measurement code (SNDR, SFDR, codes, DNL and INL) |
+| `rtl/` | the encoder (`encoder.sv`) and, in `rtl/tb/`, its self-checking bench and reset test |
+| `model/` | the real-number converter model (`hf_adc_model.sv`) and its Icarus bench |
+| `flow/` | the encoder's stock OpenROAD flow (`make flow`) |
+| `hagstone/` | the measurement code (SNDR, SFDR, codes, DNL and INL, the model's parameters) |
 | `scripts/` | the sizing-table generator, the datasheet plots and the layout picture |
 | `signoff/` | the configurations, the locked limits, the pending list and the crossing corners (`signoff/crossings/`, run by `make crossings`, outside CI) |
 | `tests/` | pytest tests of the measurement code and of the drawn ladder's tap positions; `tests/faults/` holds the planted faults |
-| `doc/` | error budget, design review, design notes, the crossings table and plots |
+| `doc/` | datasheet, error budget, design review, design notes, the encoder flow, the crossings table and plots |
