@@ -220,3 +220,10 @@ ff_hot_low_supply, 1.03 ns in the earlier run, is 0.98 ns from the settled
 start.
 
 None of the misses is mended yet.
+
+The whole converter's SNDR bench (``converter_sndr``, schematic) was run once
+at ss and once at ss_hot outside CI, because the decision window is shortest
+there. It gave 31.32 dB at ss (18.7 mW) and 31.34 dB at ss_hot (22.1 mW),
+against 31.18 dB at tt. At ss_hot the held common mode still moved 2.0 mV
+over the four cycles before the tone, because the deck's starting VCMB is
+fitted to the three sign-off corners.
