@@ -124,14 +124,13 @@ Results
 
 Each figure names the bench that produced it and whether it comes from the
 schematic, from the drawn slice's extracted netlist (capacitance only, with
-the other blocks from the schematic), or from the converter model. The
-transistor and extracted figures are from the clean-clone run of ``.ci/run``
-recorded in the README. The model figures are from ``signoff sim`` of
-``model_linearity`` at tt, ss and ff on samples 1 and 2, and the encoder's
-from ``signoff sim`` of ``encoder_bench`` and ``encoder_flow``. The noise
-figures are estimates from ``.noise`` at static operating points, because
-ngspice has no periodic noise analysis (Error budget, "Noise and
-quantization").
+the other blocks from the schematic), or from the converter model. Every
+figure below is from the clean-clone run of ``.ci/run`` on commit bc2d87e
+(README, "Run times"). ``signoff sim`` of ``model_linearity``,
+``encoder_bench`` and ``encoder_flow`` earlier in the same round gave the same
+figures. The noise figures are estimates from ``.noise`` at static operating
+points, because ngspice has no periodic noise analysis (Error budget, "Noise
+and quantization").
 
 .. list-table:: Converter, transistors
    :header-rows: 1

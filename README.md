@@ -28,7 +28,7 @@ The datasheet (`doc/datasheet.rst`) gives the ports, timing, operating
 conditions and every result by corner, with its source and plots.
 
 The figures below are from a clean-clone run of `.ci/run` (`make check`) with
-an empty HOME on commit cb84572, which ended SIGNOFF OPEN for the converter
+an empty HOME on commit bc2d87e, which ended SIGNOFF OPEN for the converter
 (every failing item on the pending list) and SIGNOFF PASS for the drawn
 slice. The corners are those of `signoff/hagstone_flash.limits.toml`: tt
 (1.80 V, 27 C), ss (1.71 V, -40 C, high R and C) and ff (1.89 V, 85 C, low R
@@ -100,44 +100,48 @@ capacitors sit outside the slice and are not drawn yet.
 
 ![Output spectrum at 95.3125 MHz, typical](doc/spectrum_tt.png)
 
-The ramp and spectrum plots are made by `scripts/plots.py` (`make plots`) from
-the records of a sign-off run and were not remade for this table. The layout
-picture is made by `scripts/layout_png.py` (`make layout-png`).
+The ramp, spectrum, offset and model DNL and INL plots are made by
+`scripts/plots.py` (`make plots`, which needs matplotlib) from the records of
+the clean-clone run above, and the layout picture by `scripts/layout_png.py`
+(`make layout-png`). The datasheet shows all of them.
 
 ## Run times
 
 Each run is one ngspice thread. The converter decks use KLU and
 `set xtrtol=7`. The two configurations run one after the other with every
 core, so each run has a core of its own, and a run's CPU time below is the
-time from its `run.log.cmd` to the last write of its `run.log` in the
-clean-clone run on commit cb84572 (8 cores, nothing else running).
+time from its `run.log.cmd` (`command.log.cmd` for a command) to the last
+write of its log in the clean-clone run on commit bc2d87e (8 cores, nothing
+else running).
 
 | Bench | Runs | CPU-minutes | Longest run, minutes |
 |---|---|---|---|
-| converter_ramp (0.82 us) | 3 | 18.6 | 6.4 (tt) |
-| comparator_offset (extracted slice) | 30 | 13.2 | 0.5 |
-| converter_supply | 30 | 11.2 | 0.4 |
-| comparator_decision (three extracted slices) | 4 | 11.2 | 3.2 (ff, -40 C) |
-| track_hold_sfdr | 3 | 9.9 | 3.4 (ss) |
-| offset_method | 2 | 9.1 | 4.8 |
-| clock_timing (three duties a run) | 3 | 7.3 | 2.5 (ff) |
-| converter_startup (0.5 us) | 3 | 6.9 | 2.4 (tt) |
-| preamp_gain (three duties a run) | 3 | 6.7 | 2.4 (ss) |
-| converter_sndr (0.75 us) | 1 | 6.1 | 6.1 |
-| offset_real_th | 2 | 5.1 | 2.7 |
-| track_hold_settling | 3 | 3.0 | 1.0 (ss) |
-| slice_decision (slice configuration) | 3 | 2.6 | 0.9 (tt) |
-| bias_startup, cm_servo_loop, switch_ron | 9 | 0.6 | 0.2 |
-| Total | | 111.6 | |
+| model_linearity (13 transients and the model a sample run) | 7 | 40.8 | 6.6 (tt, sample 2) |
+| converter_ramp (0.82 us) | 3 | 22.6 | 7.7 (ss) |
+| comparator_offset (extracted slice) | 30 | 14.4 | 0.6 |
+| comparator_decision (three extracted slices) | 4 | 12.1 | 3.7 (ff, -40 C) |
+| converter_supply | 30 | 12.0 | 0.5 |
+| track_hold_sfdr | 3 | 11.8 | 4.3 (ss) |
+| offset_method | 2 | 9.6 | 5.3 |
+| clock_timing (three duties a run) | 3 | 8.2 | 3.0 (tt) |
+| converter_sndr (0.75 us) | 1 | 7.9 | 7.9 |
+| converter_startup (0.5 us) | 3 | 7.8 | 2.6 (tt) |
+| preamp_gain (three duties a run) | 3 | 7.2 | 2.5 (ss) |
+| offset_real_th | 2 | 5.9 | 3.0 |
+| track_hold_settling | 3 | 3.6 | 1.3 (ss) |
+| slice_decision (slice configuration) | 3 | 2.7 | 0.9 (tt) |
+| encoder_flow (OpenROAD, one core) | 1 | 1.4 | 1.4 |
+| noise_estimates, bias_startup, cm_servo_loop, switch_ron, encoder_bench | 13 | 1.4 | 0.5 |
+| Total | | 169.5 | |
 
-The whole `.ci/run` took 16.3 minutes of wall time (978 s) and 112.7 minutes
-of user and system CPU time, against an aim of 30 and a limit of 45 minutes,
-so a 2-core machine needs about an hour. The previous check took 44 to 65
-minutes and about 340 CPU-minutes, for three reasons: the converter decks
-waited 420 ns of their 1.1 us for the common-mode loop, the clock and preamp
-benches ran once per CLK duty, and the two configurations ran side by side
-with 16 simulations on 8 cores, which stretched the runs (the typical ramp took
-28 minutes there for 1.13 us, against 6.4 minutes here for 0.82 us).
+The three planted faults ran after the main phase in 136 s. The whole
+`.ci/run` took 26.3 minutes of wall time and 170.7 minutes of user CPU time,
+against an aim of 30 and a limit of 45 minutes, so a 2-core machine needs about
+90 minutes. The model's block runs take a transient for each group of
+comparators, because one transient for a whole array grew far beyond its
+10 minutes (Design notes, "Model offsets in one transient"). The other benches
+took 8 to 30 % longer than in the previous recorded run (commit cb84572),
+which was not looked into.
 
 ## Ports
 
