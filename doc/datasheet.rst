@@ -267,15 +267,15 @@ and quantization").
      - ss
      - ff
      - Source
-   * - Peak DNL, 95th percentile of 100 instances, samples 1 and 2
+   * - Peak DNL, 95th percentile of 100 instances, samples 1 and 2, at the random sigma below or the offset row's 4.67 mV
      - at most 0.9 LSB
-     - 0.60, 0.58
+     - 0.60, 0.58; 0.79 at 4.67 mV
      - 0.66, 0.65
      - 0.55, 0.58
      - model
-   * - Peak INL, 95th percentile of 100 instances, samples 1 and 2
+   * - Peak INL, 95th percentile of 100 instances, samples 1 and 2, at the random sigma below or the offset row's 4.67 mV
      - at most 0.7 LSB
-     - 0.34, 0.33
+     - 0.34, 0.33; 0.45 at 4.67 mV
      - 0.38, 0.37
      - 0.31, 0.33
      - model
@@ -369,9 +369,8 @@ the transistor bench's tone and record.
 The model's random sigma (3.3 to 3.9 mV) is lower than the offset row's 4.67 mV,
 because 27 of its 31 comparators are schematic comparators, whose sigma is
 lower than the drawn slice's (Design notes, "Offset sigma of the drawn slice").
-The model run once more at tt on sample 1 with the slice's 4.67 mV in place of
-the measured 3.52 mV gave 0.79 LSB of DNL and 0.45 LSB of INL at the 95th
-percentile, within their rows.
+The DNL and INL rows' figures with 4.67 mV come from one run of the model at
+tt on sample 1 with the slice's sigma in place of the measured 3.52 mV.
 
 .. image:: dnl_inl_tt.png
 

@@ -298,6 +298,12 @@ a rerun of the decision bench at ff and -40 C with its nodes saved.
      - Two seeded arrays against one with the kit's mismatch off, 62
        differences.
      - ``model_linearity.offsets_compared`` and ``random_sigma_mv``
+   * - 35
+     - minor
+     - The DNL and INL rows did not name the offset sigma their instances
+       carry, below the drawn slice's 4.67 mV.
+     - Both rows name it and give the tt figures with 4.67 mV.
+     - README results table; datasheet, "Converter model"
 
 Not a fault: the stretch offset of 3 mV is out of reach with these input
 devices, because the pairs alone give 3.5 mV.

@@ -60,7 +60,7 @@ from the schematic. Mismatch rows use 30 fixed-seed samples at tt.
 | Ladder tap error at the latch edge (`converter_ramp.tap_error_lsb`) | at most 0.1 held LSB | 0.031 / 0.009 / 0.087 | met |
 | Track time constant (`switch_ron.track_tau_ps`) | at most 150 ps | 125 / 141 / 119 ps | met |
 | T/H gain (`track_hold_settling.th_gain`) | 0.85 to 0.9 | 0.857 / 0.867 / 0.825 | pending at ff |
-| DNL and INL, 95th percentile of 100 model instances (`model_linearity`, two samples a corner) | at most 0.9 and 0.7 LSB | 0.60 / 0.66 / 0.58 and 0.34 / 0.38 / 0.33 LSB at worst, model | met |
+| DNL and INL, 95th percentile of 100 model instances (`model_linearity`, two samples a corner) | at most 0.9 and 0.7 LSB | 0.60 / 0.66 / 0.58 and 0.34 / 0.38 / 0.33 LSB at worst, model with the model's 3.3 to 3.9 mV random offset sigma; 0.79 and 0.45 LSB at tt with the offset row's 4.67 mV | met |
 | Model SNDR against the transistor run (`model_agreement_db`) | within 1.5 dB at tt | 31.70 against 31.18 dB | met |
 | Follower, preamp and latch noise, and clock path jitter (`noise_estimates`, `.noise` at static operating points) | at most 1.5 mV and 1 ps rms | 0.38 mV and 0.20 ps at worst, estimate | met |
 | Encoder self-checking bench and reset test (`encoder_bench`) | no failure, no unknown output | 0 and 0, Icarus | met |
