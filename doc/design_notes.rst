@@ -915,8 +915,8 @@ comparator of an array, each group of four on a T/H, loop and clock generator
 of its own, with the references forced so that the whole group searches at
 once. At tt with the kit's mismatch off, the 8-group deck needed 2.6 GB and
 reached 20 ns of its 105 ns in about 2.5 minutes after a parse of about two
-minutes, so the three arrays would have taken far more than the 10 minutes a
-run is allowed. The cost grows faster than the device count on two counts.
+minutes, so the three arrays would have taken far more than the plan's 10
+minutes a run. The cost grows faster than the device count on two counts.
 ngspice's parse of the kit's devices grows about as the square of their
 number (1, 2 and 4 extracted slices parsed in 2.9, 7.7 and 26.5 s, and 8, 16
 and 32 schematic comparators in 2.4, 5.4 and 26.7 s, with about 0.8 MB of
@@ -950,3 +950,18 @@ The seeded arrays' held common mode sits up to 24.6 mV from T16 (ss, sample
 1), beyond the 20 mV held by the other benches' rows, because each T/H's loop
 carries its own mismatch, and it changes by up to 1.14 mV over the search
 (ss). No row holds this bench's settledness.
+
+Model run time-out on a slower machine
+--------------------------------------
+
+A clean-clone ``.ci/run`` on commit 670af97 failed: every sample run of
+``model_linearity`` stopped at its 10-minute time-out, so the dnl, inl and
+model_instances rows had no value. The code was the same as in the previous
+clean-clone run, where a sample run took 6.6 minutes; on this machine one of
+its group transients took 72 s alone and about 2 minutes beside seven other
+runs, and the other benches took 1.6 to 2.4 times their recorded CPU. The
+time-out sat at the plan's 10 minutes a run, 1.5 times the run, while every
+other bench's sits at 2.3 times or more of its run on this machine. Fix: the
+run's work stays fixed by count (12 transients of 95 ns with 8 search steps
+and one ac run a sample run), and its time-out is 30 minutes, so that it only
+catches a hung run.

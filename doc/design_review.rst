@@ -283,8 +283,8 @@ a rerun of the decision bench at ff and -40 C with its nodes saved.
      - The model's block run held all 31 comparators of an array in one
        transient. ngspice's parse grows about as the square of the kit's
        device count and every independent group pays for the others' time
-       points, so one array took far longer than the 10 minutes a run may
-       take.
+       points, so one array took far longer than the plan's 10 minutes a
+       run.
      - A transient for each group of seven or eight comparators on its own
        T/H, with every comparator's references searched at once, and a seed
        for each transient.
