@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build rtl model tables layout layout-png test signoff check converter crossings plots flow clean
+.PHONY: all build rtl model tables layout layout-png test pending signoff check converter crossings plots flow clean
 
 all: build
 
@@ -43,7 +43,12 @@ doc/slice_layout.png: build/layout/hf_slice4.gds scripts/layout_png.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: build test signoff
+check: build test pending signoff
+
+# the figures not yet met, printed before the verdicts so that each run's verdict stays its last line
+pending:
+	@echo "==== signoff/pending"; cat signoff/pending
+
 
 # every configuration, whole, one after another with every core, so that each simulation has a
 # core of its own and its run time is its CPU time; the slice's configuration ends within minutes.

@@ -111,37 +111,41 @@ Each run is one ngspice thread. The converter decks use KLU and
 `set xtrtol=7`. The two configurations run one after the other with every
 core, so each run has a core of its own, and a run's CPU time below is the
 time from its `run.log.cmd` (`command.log.cmd` for a command) to the last
-write of its log in the clean-clone run on commit bc2d87e (8 cores, nothing
-else running).
+write of its log in the clean-clone run on commit 8c7841e (8 cores of 2.0 GHz,
+nothing else running).
 
 | Bench | Runs | CPU-minutes | Longest run, minutes |
 |---|---|---|---|
-| model_linearity (13 transients and the model a sample run) | 7 | 40.8 | 6.6 (tt, sample 2) |
-| converter_ramp (0.82 us) | 3 | 22.6 | 7.7 (ss) |
-| comparator_offset (extracted slice) | 30 | 14.4 | 0.6 |
-| comparator_decision (three extracted slices) | 4 | 12.1 | 3.7 (ff, -40 C) |
-| converter_supply | 30 | 12.0 | 0.5 |
-| track_hold_sfdr | 3 | 11.8 | 4.3 (ss) |
-| offset_method | 2 | 9.6 | 5.3 |
-| clock_timing (three duties a run) | 3 | 8.2 | 3.0 (tt) |
-| converter_sndr (0.75 us) | 1 | 7.9 | 7.9 |
-| converter_startup (0.5 us) | 3 | 7.8 | 2.6 (tt) |
-| preamp_gain (three duties a run) | 3 | 7.2 | 2.5 (ss) |
-| offset_real_th | 2 | 5.9 | 3.0 |
-| track_hold_settling | 3 | 3.6 | 1.3 (ss) |
-| slice_decision (slice configuration) | 3 | 2.7 | 0.9 (tt) |
-| encoder_flow (OpenROAD, one core) | 1 | 1.4 | 1.4 |
-| noise_estimates, bias_startup, cm_servo_loop, switch_ron, encoder_bench | 13 | 1.4 | 0.5 |
-| Total | | 169.5 | |
+| model_linearity (13 transients and the model a sample run) | 7 | 104.0 | 17.2 (tt, sample 1) |
+| converter_ramp (0.82 us) | 3 | 53.8 | 18.2 (ss) |
+| comparator_offset (extracted slice) | 30 | 41.9 | 1.6 |
+| track_hold_sfdr | 3 | 34.3 | 12.0 (ss) |
+| converter_supply | 30 | 26.8 | 1.1 |
+| comparator_decision (three extracted slices) | 4 | 26.3 | 7.3 (ff, -40 C) |
+| preamp_gain (three duties a run) | 3 | 20.2 | 7.0 (ss) |
+| converter_startup (0.5 us) | 3 | 19.2 | 6.7 (ss) |
+| converter_sndr (0.75 us) | 1 | 17.8 | 17.8 |
+| offset_method | 2 | 17.4 | 9.5 |
+| clock_timing (three duties a run) | 3 | 17.2 | 5.9 (tt) |
+| offset_real_th | 2 | 11.8 | 6.1 |
+| track_hold_settling | 3 | 8.8 | 3.1 (ff) |
+| slice_decision (slice configuration) | 3 | 7.0 | 2.4 (tt) |
+| encoder_flow (OpenROAD, one core) | 1 | 2.5 | 2.5 |
+| noise_estimates, bias_startup, cm_servo_loop, switch_ron, encoder_bench | 13 | 3.8 | 1.5 |
+| Total | | 412.8 | |
 
-The three planted faults ran after the main phase in 136 s. The whole
-`.ci/run` took 26.3 minutes of wall time and 170.7 minutes of user CPU time,
-against an aim of 30 and a limit of 45 minutes, so a 2-core machine needs about
-90 minutes. The model's block runs take a transient for each group of
-comparators, because one transient for a whole array grew far beyond its
-10 minutes (Design notes, "Model offsets in one transient"). The other benches
-took 8 to 30 % longer than in the previous recorded run (commit cb84572),
-which was not looked into.
+The three planted faults ran after the main phase in 244 s. The whole
+`.ci/run` took 60.1 minutes of wall time and 415.1 minutes of user CPU time.
+The same benches took 169.5 CPU-minutes and 26.3
+minutes of wall time in the clean-clone run on commit bc2d87e on another
+machine; on this one a model group transient took 72 s alone against about
+30 s there, so the check costs about 2.4 times as much per core here. On this
+machine the check misses its limit of 240 CPU-minutes and its aim of 45
+minutes on 8 cores, and a 2-core machine of this speed would need about 210
+minutes, beyond CI's 120; this stays in the pending list as `check_cost`. The
+model's block runs take a transient for each group of comparators, because one
+transient for a whole array grew far beyond the plan's 10 minutes a run
+(Design notes, "Model offsets in one transient").
 
 ## Ports
 
@@ -160,7 +164,8 @@ The project needs these tools on the PATH:
 
 - `signoff`, the project's sign-off tool. Only a run whose last line is
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
-  the pending list, `signoff/pending`.
+  the pending list, `signoff/pending`, which `make check` prints before the
+  verdicts.
 - ngspice 45 with XSPICE and its Icarus Verilog co-simulation library
   (`ivlng.so`, used by `d_cosim`), and Icarus Verilog (`iverilog`, `vvp`)
   for the encoder's co-simulation, its benches and the converter model.
