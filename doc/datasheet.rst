@@ -271,13 +271,13 @@ and quantization").
      - at most 0.9 LSB
      - 0.60, 0.58; 0.79 at 4.67 mV
      - 0.66, 0.65
-     - 0.55, 0.58
+     - 0.58, 0.55
      - model
    * - Peak INL, 95th percentile of 100 instances, samples 1 and 2, at the random sigma below or the offset row's 4.67 mV
      - at most 0.7 LSB
      - 0.34, 0.33; 0.45 at 4.67 mV
      - 0.38, 0.37
-     - 0.31, 0.33
+     - 0.33, 0.31
      - model
    * - SNDR of the nominal model, the transistor bench's tone and record
      - within 1.5 dB of 31.18 dB at tt
@@ -287,9 +287,9 @@ and quantization").
      - model
    * - Random offset sigma at the comparators, 62 comparators, samples 1 and 2
      - (model input)
-     - 3.37, 3.52 mV
-     - 3.86, 3.91 mV
-     - 3.26, 3.42 mV
+     - 3.52, 3.37 mV
+     - 3.91, 3.86 mV
+     - 3.42, 3.26 mV
      - model_linearity block runs
    * - Systematic offsets, rms over the 31 comparators
      - (model input)
